@@ -1,0 +1,54 @@
+bugwake wake: a real 24.125 GHz OOK burst in low-power mode reaches dout
+.include circuits/lna_chain.sp
+.include circuits/wurx_top.sp
+.include benches/pins.sp
+
+.param pin_dbm=-30 burst=300n
+.param t_hold=25u t_burst={t_hold+1u}
+.param carrier=24.125e9 amp_rf={sqrt(8*50*1e-3*10**(pin_dbm/10))}
+.csparam t_hold=t_hold
+.csparam t_burst=t_burst
+.csparam burst=burst
+.csparam carrier=carrier
+
+* DEVICE UNDER TEST
+xdut rfin rfout dout mode1 mode0 test_en atest_sel hold rst_n iref itest atest vdd vss wurx_top
+xrig vdd vss iref dout atest rfout rst_n bench_rig
+iitest vdd itest 0
+citest itest 0 1p
+
+* CONTROLS: LOW-POWER MODE
+vmode1 mode1_src 0 0
+vmode0 mode0_src 0 {vdd}
+vtest test_src 0 0
+vatest atest_sel_src 0 0
+vhold hold_src 0 pwl(0 0 {t_hold} 0 {t_hold+100p} {vdd})
+xmode1 mode1_src mode1 pin_drive
+xmode0 mode0_src mode0 pin_drive
+xtest test_src test_en pin_drive
+xatest atest_sel_src atest_sel pin_drive
+xhold hold_src hold pin_drive
+
+* CARRIER BURST FROM 50 OHM
+venvelope envelope 0 pwl(0 0 {t_burst} 0 {t_burst+1n} 1 {t_burst+burst} 1 {t_burst+burst+1n} 0)
+brf rf_src 0 v={amp_rf}*v(envelope)*sin(2*pi*carrier*time)
+rsource rf_src rfin 50
+
+.options method=gear reltol=1e-4
+.control
+save v(dout) v(xdut.vdet1) v(xdut.vbbp) v(xdut.vbbn)
+set wr_vecnames
+set wr_singlescale
+let t_end = t_burst + burst
+let t_stop = t_end + 2.5u
+tran 1n $&t_stop 0 50n
+let in_burst = (time ge t_burst + 1n) * (time le t_end)
+let points_per_cycle = mean(in_burst) * length(in_burst) / ((burst - 1n) * carrier)
+echo "points_per_cycle = $&points_per_cycle"
+wrdata wake_dout.txt v(dout)
+wrdata wake_plot.txt v(xdut.vdet1) v(xdut.vbbp) v(xdut.vbbn) v(dout)
+echo "t_hold $&t_hold" > wake_times.txt
+echo "t_burst $&t_burst" >> wake_times.txt
+echo "t_burst_end $&t_end" >> wake_times.txt
+.endc
+.end
