@@ -20,10 +20,8 @@ build/.deps: requirements.txt
 # LOGIC
 logic: build/wurx_ctrl.sp
 
-build/wurx_ctrl.sp: rtl/wurx_ctrl.sv flow/synth.ys flow/spice_netlist.py
-	mkdir -p build
-	yosys -q -s flow/synth.ys
-	$(PYTHON) flow/spice_netlist.py build/wurx_ctrl_synth.v $@
+build/wurx_ctrl.sp: rtl/wurx_ctrl.sv flow/synth.ys flow/logic_netlist.py
+	$(PYTHON) flow/logic_netlist.py
 
 # TESTS OF THE PROJECT'S OWN CODE
 test: deps

@@ -1,0 +1,69 @@
+// Mode decoder of the bugwake receiver, with its pins held while hold is high.
+`default_nettype none
+
+module wurx_ctrl (
+    input  wire [1:0] mode,
+    input  wire       test_en,
+    input  wire       atest_sel,
+    input  wire       hold,
+    input  wire       rst_n,
+    output wire       det1,
+    output wire       amp1,
+    output wire       det4,
+    output wire       amp4,
+    output wire       en23,
+    output wire       wake,
+    output wire       sel4,
+    output wire       trk,
+    output wire       tst1,
+    output wire       tst4,
+    output wire       aten,
+    output wire       asel,
+    output wire       en_bias,
+    output wire       en_lna
+);
+
+  // PIN LATCHES
+  // Transparent while hold is low, so a pin change during hold waits for the
+  // next tracking phase.
+  logic [1:0] mode_q;
+  logic       test_q;
+  logic       atest_q;
+
+  always_latch begin
+    if (!rst_n) begin
+      mode_q  = 2'b00;
+      test_q  = 1'b0;
+      atest_q = 1'b0;
+    end else if (!hold) begin
+      mode_q  = mode;
+      test_q  = test_en;
+      atest_q = atest_sel;
+    end
+  end
+
+  // MODE DECODE
+  wire low_power = (mode_q == 2'b01);
+  wire boosted   = (mode_q == 2'b10);
+  wire lna       = (mode_q == 2'b11);
+
+  assign wake    = low_power | boosted;
+  assign det1    = low_power;
+  assign amp1    = boosted | lna;
+  assign det4    = boosted;
+  assign amp4    = lna;
+  assign en23    = boosted | lna;
+  assign sel4    = boosted;
+  assign en_bias = wake | lna;
+  assign en_lna  = boosted | lna;
+  assign trk     = wake & ~hold;
+
+  // TEST CONTROLS
+  assign tst1 = test_q & low_power;
+  assign tst4 = test_q & boosted;
+  assign aten = test_q & wake;
+  assign asel = aten & atest_q;
+
+endmodule
+
+`default_nettype wire
