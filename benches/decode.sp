@@ -47,7 +47,7 @@ citest itest 0 1p
 
 .options method=gear reltol=1e-4
 .control
-save @q.xdut.xrf.xdet1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xdet4.xqdet.qnpn13g2[ic] v(dout)
+save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic] v(dout)
 set wr_vecnames
 set wr_singlescale
 
@@ -55,11 +55,11 @@ set wr_singlescale
 let t_stop = t_burst + 31n
 tran 1n $&t_stop 0 50n
 if rx_mode = 1
-  let ic = @q.xdut.xrf.xdet1.xqdet.qnpn13g2[ic]
+  let ic = @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]
 else
-  let ic = @q.xdut.xrf.xdet4.xqdet.qnpn13g2[ic]
+  let ic = @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]
 end
-let t_before = t_burst - 10n
+let t_before = t_burst - 500n
 let t_last = t_burst + 20n
 let t_end = t_burst + 30n
 meas tran ic_idle avg ic from=$&t_before to=$&t_burst

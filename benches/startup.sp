@@ -28,14 +28,14 @@ xhold hold_src hold pin_drive
 
 .options method=gear reltol=1e-4
 .control
-save @q.xdut.xrf.xdet1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xdet4.xqdet.qnpn13g2[ic]
+save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]
 set wr_vecnames
 set wr_singlescale
 tran 1n 45u 0 50n
 if rx_mode = 1
-  let ic = @q.xdut.xrf.xdet1.xqdet.qnpn13g2[ic]
+  let ic = @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]
 else
-  let ic = @q.xdut.xrf.xdet4.xqdet.qnpn13g2[ic]
+  let ic = @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]
 end
 let ic_final_ua = ic[length(ic) - 1] * 1e6
 echo "ic_final_ua = $&ic_final_ua"

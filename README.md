@@ -1,0 +1,74 @@
+# bugwake
+
+bugwake is a 24.125 GHz OOK wake-up receiver hard macro for IHP SG13G2. It adds no antenna, switch or matching
+network to the radio, because it reuses the four common-emitter npn13G2 stages of the receive LNA. Stage 1 or stage
+4 becomes a square-law envelope detector when its PMOS supply switch opens and an rppd shunt carries its collector
+current. A bias loop tracks and then holds the detector current, and a capacitively coupled baseband amplifier and a
+hysteretic slicer turn the shunt voltage into bits on `dout`.
+
+```
+ rfin - match - [det_core 1] - coil - [lna_stage 2] - coil - [lna_stage 3] - coil - [det_core 4] - match - rfout
+                    | vdet1, vrep1                                                       | vdet4, vrep4
+                    +-------------------------------+------------------------------------+
+                         test_path - inject --------+
+                                         bias_loop (OTA) - vint -> hold T-switch of the detecting det_core
+                                         bb_amp - slicer - dout
+ iref - bias_gen - all biases        mode, test_en, atest_sel, hold, rst_n - wurx_ctrl - every switch
+ itest - test_path - atest (buffered baseband output or held base bias)
+```
+
+The technique follows "A 0.015-mm² 60-GHz Reconfigurable Wake-Up Receiver by Reusing Multi-Stage LNAs" (R. Wu et
+al.), Section II. The datasheet is `doc/datasheet.rst`, the review of the plan `doc/design_review.rst` and the design
+failures met on the way `doc/design_notes.rst`.
+
+## Modes
+
+| mode[1:0] | name | stage 1 | stages 2, 3 | stage 4 | loop, baseband, slicer |
+|---|---|---|---|---|---|
+| 00 | off | off | off | off | off |
+| 01 | low-power | detects at 20 uA | off | off | on, on stage 1 |
+| 10 | boosted | amplifies at 2 mA | amplify | detects at 20 uA | on, on stage 4 |
+| 11 | LNA | amplifies | amplify | amplifies | off |
+
+`rst_n` low forces the off state. Mode, `test_en` and `atest_sel` are latched while `hold` is low, so a change
+during hold takes effect at the next tracking phase.
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+On a machine with the tools below, from a clone:
+
+```
+make wake    # the main job: a real 300 ns burst at -30 dBm through the whole circuit at tt, plot in build/wake.png
+make test    # pytest of the model package and of the measurement code
+```
+
+`make bench BENCH=decode CORNER=ss_cold` runs one bench at one corner, `make signoff` the whole sign-off, and
+`make ci` what CI runs (`.ci/run` installs the packages first and then calls `make ci`).
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
+| ngspice 45 with the IHP SG13G2 PDK (`PDK_ROOT`) | every simulation |
+| Yosys | synthesis of `rtl/wurx_ctrl.sv` to the kit's standard cells |
+| Python 3 with numpy, scipy, matplotlib and pytest | the model package `model/bugwake_model`, the measurement code `benches/post.py` and the plots |
+
+`signoff run signoff/bugwake.toml` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending` with its reason, and CI prints that list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit a block, and `lna_chain` and `wurx_top`, which wire them |
+| `rtl/`, `flow/` | the control logic and the script that maps it to a netlist of kit cells (`make logic`) |
+| `benches/` | ngspice decks, one a question, and `post.py`, which turns their waveforms into figures |
+| `model/` | the Python model `bugwake_model` |
+| `signoff/` | `bugwake.toml`, the copy of the locked limits and the pending list |
+| `tests/` | pytest tests of the project's own code |
+| `doc/` | datasheet, design review, design notes and plots |
