@@ -36,7 +36,7 @@ save v(dout) v(xdut.vdet1) i(v.xrig.vsupply)
 * IREF MISSING
 alterparam iref_amps=0
 reset
-tran 1n 30u 0 50n
+tran 1n 30u 0 50n uic
 meas tran dout_max max v(dout) from=2u to=30u
 echo "iref_missing_dout_max_v = $&dout_max"
 
@@ -44,7 +44,7 @@ echo "iref_missing_dout_max_v = $&dout_max"
 alterparam iref_amps=4u
 alterparam itest_amps=1u
 reset
-tran 1n 30u 0 50n
+tran 1n 30u 0 50n uic
 meas tran vdet_quiet avg v(xdut.vdet1) from=25.5u to=26u
 meas tran vdet_driven avg v(xdut.vdet1) from=26.5u to=27u
 let shift_mv = (vdet_driven - vdet_quiet) * 1e3
@@ -58,7 +58,7 @@ alterparam t_reset=1
 foreach mode 0 1 2 3
   alterparam rx_mode=$mode
   reset
-  tran 1n 10u 0 50n
+  tran 1n 10u 0 50n uic
   meas tran idd avg i(v.xrig.vsupply) from=8u to=10u
   let idd_ua = -idd * 1e6
   echo "reset_idd_ua_mode$mode = $&idd_ua"

@@ -53,7 +53,7 @@ set wr_singlescale
 
 * RUN 1: CARRIER BURST, TEST MODE OFF
 let t_stop = t_burst + 31n
-tran 1n $&t_stop 0 50n
+tran 1n $&t_stop 0 50n uic
 if rx_mode = 1
   let ic = @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]
 else
@@ -79,7 +79,7 @@ alterparam test=1
 alterparam step=$&dic
 reset
 let t_stop = t_pattern + 6.5u
-tran 1n $&t_stop 0 20n
+tran 1n $&t_stop 0 20n uic
 wrdata decode_dout.txt v(dout)
 echo "t_hold $&t_hold" > decode_times.txt
 echo "t_pattern $&t_pattern" >> decode_times.txt

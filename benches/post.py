@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-from bugwake_model import error_db, predicted_responsivity, thermal_voltage  # noqa: E402
+from bugwake_model import error_db, predicted_responsivity, thermal_voltage, transimpedance  # noqa: E402
 
 BIT = 1e-6
 PATTERN = "1011"
@@ -107,19 +107,16 @@ def lock_time(time, current, t_start, band=0.02):
 
 
 def responsivity(values, table, temp_c):
-    """RF responsivity, its prediction from the test mode, and their error in dB."""
-    needed = ("dv_rf", "pin_dbm", "dv_step", "step", "v_bias", "pedestal", "base_gain")
+    """Detector current responsivity from the carrier, its prediction from the test mode, and their error in dB."""
+    needed = ("dic_rf", "pin_dbm", "v_bias", "pedestal", "base_gain")
     missing = [name for name in needed if name not in values]
     if missing:
         raise MeasureError(f"values missing: {' '.join(missing)}")
-    if values["dv_rf"] * values["dv_step"] <= 0:
-        raise MeasureError("the carrier and the injected step move the baseband output in opposite directions")
-    watts = 1e-3 * 10 ** (values["pin_dbm"] / 10)
-    measured = abs(values["dv_rf"]) / watts
+    measured = values["dic_rf"] / (1e-3 * 10 ** (values["pin_dbm"] / 10))
     volts, amps = table
     try:
-        predicted = predicted_responsivity(abs(values["dv_step"]), values["step"], values["v_bias"], (volts, amps),
-                                           values["pedestal"], values["base_gain"], temp_c, values["pin_dbm"])
+        predicted = predicted_responsivity(values["v_bias"], (volts, amps), values["pedestal"],
+                                           values["base_gain"], temp_c, values["pin_dbm"])
         error = error_db(predicted, measured)
     except ValueError as problem:
         raise MeasureError(str(problem)) from None
@@ -152,11 +149,16 @@ def main(argv):
             temp_c = float(os.environ["SIGNOFF_TEMP"])
         except (KeyError, ValueError):
             raise MeasureError("SIGNOFF_TEMP is not set") from None
-        currents = next(values for name, values in table.items() if name != "time" and name != "v-sweep")
-        sweep = table.get("v-sweep", table.get("time"))
+        if len(table) != 2:
+            raise MeasureError("the bias table needs a sweep and a current column")
+        sweep, currents = table.values()
         measured, predicted, error = responsivity(values, (sweep, currents), temp_c)
-        print(f"rf_v_per_w = {measured:.6g}")
-        print(f"predicted_v_per_w = {predicted:.6g}")
+        for name in ("dv_step", "step"):
+            if name not in values:
+                raise MeasureError(f"values missing: {name}")
+        print(f"rf_a_per_w = {measured:.6g}")
+        print(f"predicted_a_per_w = {predicted:.6g}")
+        print(f"transimpedance_kohm = {transimpedance(values['dv_step'], values['step']) / 1e3:.6g}")
         print(f"error_db = {error:.4f}")
         return
     if bench == "startup":

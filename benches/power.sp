@@ -31,7 +31,7 @@ xhold hold_src hold pin_drive
 .options method=gear reltol=1e-4
 .control
 save i(v.xrig.vsupply)
-tran 1n 60u 0 50n
+tran 1n 60u 0 50n uic
 let idd = -i(v.xrig.vsupply)
 meas tran idd_lp avg idd from=26u to=28u
 meas tran idd_lp_change avg idd from=29.2u to=29.9u

@@ -31,7 +31,7 @@ xhold hold_src hold pin_drive
 save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]
 set wr_vecnames
 set wr_singlescale
-tran 1n 45u 0 50n
+tran 1n 45u 0 50n uic
 if rx_mode = 1
   let ic = @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]
 else

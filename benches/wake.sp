@@ -41,7 +41,7 @@ set wr_vecnames
 set wr_singlescale
 let t_end = t_burst + burst
 let t_stop = t_end + 2.5u
-tran 1n $&t_stop 0 50n
+tran 1n $&t_stop 0 50n uic
 let in_burst = (time ge t_burst + 1n) * (time le t_end)
 let points_per_cycle = mean(in_burst) * length(in_burst) / ((burst - 1n) * carrier)
 echo "points_per_cycle = $&points_per_cycle"

@@ -2,4 +2,119 @@ Design notes
 ============
 
 Each note keeps a design failure met while building bugwake, with its cause and the fix. Figures name the run that
-showed them.
+showed them. Runs are schematic unless a note says otherwise.
+
+Detector stage and LNA
+----------------------
+
+- **Negative input resistance.** The first chain, with 590 ohm of damping across the load coils, had S11 of +0.2 dB
+  and mu of -1.4 at 24 GHz. An inductive collector load seen through C_bc gives the base a negative input
+  conductance. Every load coil is now damped by an rppd (80 to 147 ohm) and stages 2 to 4 have a 36 ohm base
+  stopper (lna bench, tt).
+- **Lossy input match.** An early match put 56 ohm in series with the shunt coil at rfin. It met gain and S11 by
+  burning about 11 dB, so the detecting base saw only 0.64 of the source EMF (1.3 uA at -30 dBm). A lossless series
+  resonator (0.12 pF, 2 nH) now gives 1.75 of the EMF (11.1 uA at -30 dBm, scratch deck at tt), and the LNA gain is
+  brought down by heavier interstage damping instead.
+- **Follower gate current.** With the follower at w=40u l=2u its gate tunnelling current set the hold droop (0.53 mV
+  over 100 us at ff_hot). A w=60u l=1u device has a lower V_SG and cut it to 0.15 mV, at the cost of 25% less gate area
+  for 1/f noise.
+- **S-parameter saves.** ngspice writes no S vectors while a save list is in force, so the lna bench restores
+  `save all` before each S-parameter run.
+- **pi in a subcircuit expression.** `pi` is not defined inside the coil's parameter expressions, so coil.sp writes
+  the number.
+- **Detector current 13% high.** I_c0 settles at 22.4 to 22.6 uA instead of 20 uA (startup and decode benches, tt).
+  The vbn unit runs in weak inversion at V_GS of about 0.33 V, and the replica sink's drain sits near 0.65 V, so DIBL
+  adds 13% to every vbn copy. Not fixed in this cut. A reference whose drain sits where the copies' drains sit, or a
+  longer unit in strong inversion, is the fix for the next round.
+
+Bias generator, loop and test path
+----------------------------------
+
+- **iref not on vbn.** The first bias_gen hung its diodes on vbn while iref went nowhere. The diodes now sit on iref,
+  which feeds vbn through 5 kOhm and 1 pF.
+- **Stages at 2.24 mA.** The reference npn runs at a V_CE of about 0.6 V and self-heats less than a stage at 1.2 V.
+  The reference now runs 6% low (0.94 mA) so the stages settle at 2.01 mA (scratch deck at tt).
+- **vb_lna floating up.** With iref missing in LNA mode, vbp sat 0.15 V below vdd and 40 load units leaked enough to
+  lift vb_lna to 0.6 V. A 590 kOhm rhigh to vss holds it down and costs 1.5 uA when biased.
+- **Injection copy 66% high.** A plain copy at 1 V against its diode at 0.3 V suffers from DIBL in weak inversion.
+  The injection mirror is cascoded and now holds within 2% from 0.5 to 20 uA.
+- **OTA without headroom.** Its inputs sit only 0.3 V below vdd, so a PMOS diode load left the input pair 0.15 V of
+  V_DS. The OTA is folded, with PMOS sources, PMOS cascodes and an NMOS mirror that reaches 0.1 V.
+- **OTA offset follows vint.** The NMOS sinks have about 20%/V of output conductance in weak inversion even at
+  l=16u, so the input offset moves from -10 mV at 0.15 V to +8 mV at 0.45 V. Long sinks and degeneration to 3 uS
+  keep it there. Not fixed further in this cut.
+- **Guard buffer margin.** The Miller zero resistor was too small and left 43 to 50 deg. 52 kOhm gives 68 to 83 deg.
+
+Baseband and slicer
+-------------------
+
+- **Slicer without bias.** The bias-gating pass transistors had their ports in the wrong order and never passed
+  vbn or vbp. Fixed to d g s b.
+- **Stage gain of 4.5, not 7.** The input pair's g_m was half the weak-inversion estimate, so 1/g_m outweighed the
+  degeneration. rload went up to 380 kOhm and rdegen down to 17.5 kOhm.
+- **Common-mode loop at 39 deg.** The load-gate capacitance seen through rload made a second pole near the 19 MHz
+  crossover. 40 fF of cmim across each rload half adds a zero and gives 81 deg (bbamp bench, tt). It also brought the
+  chain bandwidth from 3.9 to 3.0 MHz.
+- **Slicer trips 101/39 mV.** Cross-coupled loads at twice the diode made the hysteresis too wide. A ratio of 1.5 and
+  a 45 kOhm level shift give 73/42 mV at the slicer input (scratch deck at tt).
+- **Gain spread.** The chain gain is mostly g_m times rload and runs from 31.8 dB (ff_hot) to 37.1 dB (ss_cold)
+  (bbamp bench). Not fixed in this cut.
+
+Control logic
+-------------
+
+- **Latch reset lost by read_slang.** read_slang turned the latch reset into enable logic, which mapped to a latch
+  without reset and raced with hold when rst_n rose. flow/synth.ys reads the RTL with Yosys's own reader, which maps
+  to sg13g2_dllrq_1.
+- **Outputs on one net.** amp1, en23 and en_lna (and det4 and sel4) are one net after synthesis, which a SPICE
+  subcircuit cannot give as separate ports. insbuf puts an sg13g2_buf_1 on each.
+
+Benches
+-------
+
+- **dout load driving dout.** The standard-cell load on dout was connected output first, so its output fought the
+  slicer and drew 55 uA in every run (bad_inputs bench, tt, rst_n low). The load inverter now has its input on dout.
+- **Idle current window too short.** The decode bench took the idle detector current over the 10 ns before the
+  burst, where the tracked circuit takes steps of 50 ns, so the measure failed and the pattern run got an empty
+  step. The idle window is now 500 ns.
+- **KLU in the whole circuit.** With `.options klu` the whole-circuit decks needed about 60 Newton iterations a time
+  point and a decode run timed out after 30 minutes (decode bench, tt). The same 3 us of power-up took 850 s with
+  KLU and 9 s with the default solver in a scratch copy of the deck. Every deck uses the default solver.
+- **Operating point at zero supply.** At ss_cold the transient operating point at t = 0, with the supply at zero,
+  failed with a NaN from the self-heating network of npn13G2 (startup bench). Decks that ramp the supply now start with
+  uic.
+- **Bias table without its sweep.** The responsivity bench first wrote the fixture's collector current without a
+  save before the DC sweep, so ngspice gave the last value at every point. The deck now saves it first.
+
+Bad inputs
+----------
+
+Each was simulated once at tt on the whole circuit (`make bench BENCH=bad_inputs` and `make bench BENCH=power`).
+None of them showed a failure after the dout load was mended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Expected
+     - Result
+   * - iref missing, low-power mode, tracked and held
+     - dout rests low
+     - dout at most 0.35 uV over 30 us
+   * - itest driven with 1 uA pulses while test_en is low
+     - vdet does not move
+     - vdet1 moved by -0.009 mV, dout stayed low
+   * - mode pins moved from low-power to boosted while hold is high
+     - ignored until hold falls
+     - supply current stayed at the low-power 58.3 uA until hold fell, then boosted mode started
+   * - rst_n low in modes 00, 01, 10 and 11
+     - off state, supply current near leakage
+     - 4.011 uA in every mode, of which 4 uA is the bench's iref sunk to vss, so about 11 nA of leakage
+
+Open findings
+-------------
+
+- **atest does not follow the baseband output at ss_cold.** In the responsivity bench at ss_cold the atest reading of
+  the baseband output sits at 0.537 V and does not move with a 50 nA injected step (transimpedance printed as
+  -8.9 kOhm, against 119 kOhm at tt). The cause has not been traced yet. The first suspect is the input range of the
+  buffer's NMOS pair at 1.08 V. No row holds this path yet, so it stands in the pending list.

@@ -97,11 +97,15 @@ keeps each failing case, what was done about it and the run that covers it.
        mode the drooped last bit is about 2.8 mV at vdet, and an opposing offset of just over 1 mV loses it. The only
        mismatch row runs low-power mode at -30 dBm, where the signal is four times larger.
      - serious
-     - See the status column of the README for what was built.
+     - bb_amp stores its own offset on 1 pF capacitors between amplifier and slicer, whose slicer side is reset to
+       the common-mode reference while tracking and released with the pre-charge. The own row decode_sens_mismatch
+       decodes at the -50 dBm current change over five fixed-seed mismatch samples.
      - decode_sens_mismatch (own row)
    * - S2
      - The stability factor is checked only in LNA mode. In boosted mode stage 4 runs at 20 uA and hardly loads stage
        3, whose tank is then damped mainly by its coil, so mu in LNA mode proves nothing about boosted mode.
      - moderate
-     - See the status column of the README for what was built.
-     - lna.mu_min_boost (own row)
+     - The lna bench also finds mu from 1 to 100 GHz in boosted mode, with the bias loop's hold drive found by a DC
+       search so that stage 4 runs at its detecting current. Stability at each interstage node is not checked yet and
+       stands in the pending list.
+     - lna_stability_boost (own row)

@@ -13,6 +13,7 @@ from bugwake_model import (  # noqa: E402
     source_peak,
     square_law_change,
     thermal_voltage,
+    transimpedance,
 )
 
 
@@ -57,14 +58,26 @@ def test_bias_outside_table_fails():
         collector_current(1.0, [0.6, 0.9], [1e-6, 1e-3])
 
 
-def test_prediction_of_a_known_chain():
+def test_prediction_of_a_known_stage():
     vt = thermal_voltage(27)
     table = ([0.6, 0.9], [1e-6, 1e-3])
     v_bias = 0.6 + 0.3 * np.log(19.5) / np.log(1000)
     base_gain = vt / source_peak(-30)
-    # 19.5 uA held plus 0.5 uA of pedestal, v_be = V_T, so the change is 5 uA, and 1 mV per uA gives 5 mV for 1 uW.
-    predicted = predicted_responsivity(1e-3, 1e-6, v_bias, table, 0.5e-6, base_gain, 27)
-    assert predicted == pytest.approx(5e-3 / 1e-6, rel=1e-6)
+    # 19.5 uA held plus 0.5 uA of pedestal and v_be = V_T give 5 uA for 1 uW.
+    assert predicted_responsivity(v_bias, table, 0.5e-6, base_gain, 27) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_prediction_grows_with_base_gain_squared():
+    table = ([0.6, 0.9], [1e-6, 1e-3])
+    low = predicted_responsivity(0.75, table, 0.0, 0.5, 27)
+    high = predicted_responsivity(0.75, table, 0.0, 1.0, 27)
+    assert high / low == pytest.approx(4.0)
+
+
+def test_transimpedance_of_a_step():
+    assert transimpedance(-20e-3, 50e-9) == pytest.approx(-400e3)
+    with pytest.raises(ValueError):
+        transimpedance(1e-3, 0.0)
 
 
 def test_error_db_is_symmetric():
@@ -76,4 +89,4 @@ def test_error_db_refuses_non_positive():
     with pytest.raises(ValueError):
         error_db(0.0, 1.0)
     with pytest.raises(ValueError):
-        predicted_responsivity(1e-3, 0.0, 0.7, ([0.6, 0.9], [1e-6, 1e-3]), 0.0, 1.0, 27)
+        error_db(1.0, -1.0)

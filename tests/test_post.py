@@ -136,44 +136,53 @@ def test_main_prints_errors(tmp_path, monkeypatch, capsys):
 
 
 # RESPONSIVITY
-def responsivity_case(dv_rf):
+def responsivity_case(dic_rf):
     volts = np.linspace(0.6, 0.9, 31)
     amps = 1e-6 * np.exp((volts - 0.6) / 0.0259)
     v_bias = 0.6 + 0.0259 * np.log(19.5)
-    values = {"dv_rf": dv_rf, "pin_dbm": -30.0, "dv_step": 1e-3, "step": 1e-6, "v_bias": v_bias,
-              "pedestal": 0.5e-6, "base_gain": post.thermal_voltage(27) / 20e-3}
+    values = {"dic_rf": dic_rf, "pin_dbm": -30.0, "v_bias": v_bias, "pedestal": 0.5e-6,
+              "base_gain": post.thermal_voltage(27) / 20e-3}
     return values, (volts, amps)
 
 
-def test_responsivity_of_a_matching_chain():
-    values, table = responsivity_case(5e-3)
+def test_responsivity_of_a_square_law_stage():
+    values, table = responsivity_case(5e-6)
     measured, predicted, error = post.responsivity(values, table, 27)
-    assert measured == pytest.approx(5000.0)
-    assert predicted == pytest.approx(5000.0, rel=1e-3)
+    assert measured == pytest.approx(5.0)
+    assert predicted == pytest.approx(5.0, rel=1e-3)
     assert error == pytest.approx(0.0, abs=0.01)
 
 
-@pytest.mark.parametrize("dv_rf", [2.5e-3, 10e-3])
-def test_responsivity_error_either_way(dv_rf):
-    values, table = responsivity_case(dv_rf)
+@pytest.mark.parametrize("dic_rf", [2.5e-6, 10e-6])
+def test_responsivity_error_either_way(dic_rf):
+    values, table = responsivity_case(dic_rf)
     assert post.responsivity(values, table, 27)[2] == pytest.approx(6.02, abs=0.02)
 
 
 def test_responsivity_missing_value_fails():
-    values, table = responsivity_case(5e-3)
+    values, table = responsivity_case(5e-6)
     del values["v_bias"]
     with pytest.raises(post.MeasureError):
         post.responsivity(values, table, 27)
 
 
-def test_responsivity_with_sign_flipped_step_fails():
-    values, table = responsivity_case(5e-3)
-    values["dv_step"] = -1e-3
+def test_responsivity_with_falling_current_fails():
+    values, table = responsivity_case(-5e-6)
     with pytest.raises(post.MeasureError):
         post.responsivity(values, table, 27)
 
 
-def test_responsivity_of_an_inverting_chain():
-    values, table = responsivity_case(-5e-3)
-    values["dv_step"] = -1e-3
-    assert post.responsivity(values, table, 27)[2] == pytest.approx(0.0, abs=0.01)
+def test_responsivity_main_prints_figures(tmp_path, monkeypatch, capsys):
+    values, (volts, amps) = responsivity_case(5e-6)
+    values.update({"dv_step": -20e-3, "step": 50e-9})
+    (tmp_path / "responsivity_values.txt").write_text("".join(f"{k} {float(v)!r}\n" for k, v in values.items()))
+    with open(tmp_path / "responsivity_bias.txt", "w") as handle:
+        handle.write(" v-sweep ic\n")
+        for volt, amp in zip(volts, amps):
+            handle.write(f" {volt:.8e} {amp:.8e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    post.main(["post.py", "responsivity"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["transimpedance_kohm"]) == pytest.approx(-400.0)
+    assert float(printed["error_db"]) == pytest.approx(0.0, abs=0.01)

@@ -6,7 +6,7 @@ from .detector import (
     square_law_change,
     thermal_voltage,
 )
-from .responsivity import error_db, predicted_responsivity
+from .responsivity import error_db, predicted_responsivity, transimpedance
 
 __all__ = [
     "collector_current",
@@ -17,4 +17,5 @@ __all__ = [
     "source_peak",
     "square_law_change",
     "thermal_voltage",
+    "transimpedance",
 ]

@@ -1,0 +1,91 @@
+bugwake datasheet
+=================
+
+bugwake is a 24.125 GHz OOK wake-up receiver macro for IHP SG13G2. It is built from the four common-emitter
+npn13G2 stages of the receive LNA. Stages 1 and 4 are identical reconfigurable cells (det_core). Each takes its
+supply through a PMOS switch in parallel with an rppd shunt R_sh that is decoupled at RF by cmim. With the switch
+open the collector current flows through R_sh and the stage works as a square-law envelope detector, while its tank
+still resonates at the carrier. A received '1' raises the detector current by I_c0 (v_be/V_T)^2/4 and pulls the
+shunt node vdet down.
+
+A bias loop sets the detector current while `hold` is low. An OTA compares vdet with a replica node, which carries
+I_c0/10 through 10 R_sh, and charges a 20 pF cmim hold capacitor through a T-switch. A PMOS source follower reads the
+held voltage and drives the base through R_b = 2 kOhm, so the base is voltage-driven at baseband and base current
+never drains the hold capacitor. When `hold` rises the loop holds, the baseband amplifier leaves its pre-charge and
+the receiver listens.
+
+Behind the detector sit a differential baseband amplifier, AC-coupled by 5 pF cmim into rhigh-biased gates with its
+own offset stored on output capacitors during tracking, and a differential Schmitt trigger whose threshold sits a
+set amount above the idle baseline.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rfin
+     - in
+     - LNA input, 50 ohm
+   * - rfout
+     - out
+     - LNA output to the receive mixer, 50 ohm
+   * - dout
+     - out
+     - wake data, CMOS
+   * - mode[1:0]
+     - in
+     - 00 off, 01 low-power, 10 boosted, 11 LNA
+   * - hold
+     - in
+     - low tracks the bias loop, high holds it
+   * - test_en, atest_sel
+     - in
+     - test mode and analog test source (0 baseband output, 1 held base bias)
+   * - rst_n
+     - in
+     - low forces the off state
+   * - iref
+     - in
+     - 4 uA reference current into the macro
+   * - itest
+     - in
+     - test injection current into the macro, a pedestal of at most 1 uA plus the pattern
+   * - atest
+     - out
+     - buffered analog test output, for a 10 pF tester load
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, -20 to 85 C
+
+Operation
+---------
+
+A wake-up starts with `hold` low for at least 20 us after the supply and mode are set, so the loop settles the
+detector current. Raising `hold` freezes the bias, and the receiver decodes from 1 us after that edge. Mode,
+`test_en` and `atest_sel` are latched while `hold` is low and kept while it is high, so a pin change during hold takes
+effect at the next tracking phase. The tracking phase should be repeated often enough that the held current stays
+within its droop figure (100 us at 85 C is the specified hold).
+
+Test mode
+---------
+
+Production testers have no 24 GHz source. With `test_en` high in a wake mode, a cascoded NMOS mirror copies `itest`
+into vdet of the detecting stage, and a unity-gain buffer drives `atest` from the baseband output or the held base
+bias. The pedestal flows while the loop tracks, so the loop lowers the detector current by the pedestal, and the
+model adds it back. The tester predicts the RF response as follows:
+
+- read the held base bias at atest (`atest_sel` high), which gives the detector current through the model's table
+  for this process, and add the pedestal back;
+- take the base voltage per volt of source EMF from the model of the input match;
+- apply the square law I_c0 (v_be/V_T)^2/4 for the detector current change at the power of interest;
+- inject a step through itest and read the baseband output at atest (`atest_sel` low), which gives the transimpedance
+  that turns the predicted current change into a baseband voltage.
+
+Results
+-------
+
+RESULTS_TABLE
