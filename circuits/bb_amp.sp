@@ -75,9 +75,12 @@ xrgate_n gate_n vcm vss rhigh w=0.5u l=400u b=3
 
 * PRE-CHARGE SWITCHES
 * Matched minimum switches on both plates turn the release charge into a
-* common-mode step of about 0.1 mV.
+* common-mode step of about 0.1 mV. Each is a transmission gate, because vcm
+* sits near mid-supply, where a lone PMOS is barely on at ss_cold.
 xmpre_gate_p gate_p pre_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpre_gate_n gate_n pre_b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpre_gate_pn gate_p pre vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmpre_gate_nn gate_n pre vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * GAIN STAGES
 xstage1 gate_p gate_n out1p out1n mid1 mid1 vbn_on vdd vss bb_amp_stage
@@ -92,6 +95,8 @@ xcstore_p out2p voutp cap_cmim w=26u l=26u  ; 1 pF against about 20 fF of slicer
 xcstore_n out2n voutn cap_cmim w=26u l=26u
 xmpre_out_p voutp pre_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpre_out_n voutn pre_b vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmpre_out_pn voutp pre vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmpre_out_nn voutn pre vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xcwire_outp voutp vss cparasitic c=5f
 xcwire_outn voutn vss cparasitic c=5f
 .ends bb_amp

@@ -57,6 +57,11 @@ Baseband and slicer
   chain bandwidth from 3.9 to 3.0 MHz.
 - **Slicer trips 101/39 mV.** Cross-coupled loads at twice the diode made the hysteresis too wide. A ratio of 1.5 and
   a 45 kOhm level shift give 73/42 mV at the slicer input (scratch deck at tt).
+- **Pre-charge switches off at ss_cold.** The pre-charge switches were lone PMOS devices passing vcm, which sits at
+  0.52 V at ss_cold, so with 1.08 V of supply they were barely on. The coupling caps never recovered from the 340 mV
+  that vdet falls while the loop locks, the amplifier sat saturated through the hold and every '1' was lost (decode
+  bench, ss_cold, three errors at every point). Each pre-charge and offset-storage switch is now a transmission gate,
+  and a scratch copy of the decode run at ss_cold then decoded 1011.
 - **Gain spread.** The chain gain is mostly g_m times rload and runs from 31.8 dB (ff_hot) to 37.1 dB (ss_cold)
   (bbamp bench). Not fixed in this cut.
 
@@ -114,7 +119,7 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **atest does not follow the baseband output at ss_cold.** In the responsivity bench at ss_cold the atest reading of
-  the baseband output sits at 0.537 V and does not move with a 50 nA injected step (transimpedance printed as
-  -8.9 kOhm, against 119 kOhm at tt). The cause has not been traced yet. The first suspect is the input range of the
-  buffer's NMOS pair at 1.08 V. No row holds this path yet, so it stands in the pending list.
+- **atest reading of the baseband at ss_cold.** In the responsivity bench at ss_cold the atest reading of the
+  baseband output did not move with a 50 nA injected step (transimpedance printed as -8.9 kOhm, against 119 kOhm at
+  tt). The baseband amplifier was saturated by the pre-charge fault above, and the bench has not been run again at
+  ss_cold since the fix, so the item stays in the pending list.

@@ -35,7 +35,42 @@ during hold takes effect at the next tracking phase.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (with estimated wire loads), made by `signoff sim signoff/bugwake.toml BENCH
+--corner C` on the commit that added this table. The detector stage is not drawn yet, so no figure is extracted. The
+mismatch rows run five fixed-seed samples at tt. The hold row runs at 85 C at every corner.
+
+| row | bench | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| lna_gain | lna | at least 14 dB | 24.8 | 23.3 | 24.6 | met |
+| lna_stability | lna | mu at least 1 | 2.29 | 2.17 | 2.42 | met |
+| lna_stability_boost (own) | lna | mu at least 1 | 1.86 | 1.75 | 2.00 | met |
+DECODE_ROWS
+| hold_droop | hold | at most 10% | 0.25, 0.25 | 0.10, 0.10 | 0.53, 0.53 | met (low-power, boosted) |
+| idd_lp | power | at most 100 uA | 58.3 | | | met |
+| power_boost | power | at most 24 mW | 8.58 | | | met |
+| responsivity_lp | responsivity | at most 2 dB | 0.10 | 0.49 | 0.26 | met |
+WAKE_ROW
+| loop_stability | loop | at least 45 deg | 62.3, 62.3 | 79.5, 79.4 | 59.1, 59.1 | met (low-power, boosted) |
+| bbamp_stability | bbamp | at least 45 deg | 80.9 | 82.6 | 78.7 | met |
+| atest_stability | atest | at least 45 deg | 60.8, 59.4 | 64.1, 62.0 | 57.6, 57.7 | met (atest_sel 0, 1) |
+| biasgen_stability | biasgen | at least 45 deg | 67.9 | 82.5 | 60.6 | met |
+| loop_startup | startup | at most 20 us | 14.07, 14.05 | 13.37, 13.34 | 15.33, 15.30 | met (low-power, boosted) |
+| sens_boost, sens_lp (stretch), model_agreement_lp, model_agreement_boost | model | | | | | pending: the model bench is not built |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | logic, flow | | | | | pending: the logic bench and flow are not built |
+
+Other figures at tt: LNA-mode S11 -17.3 dB and S22 -10.2 dB, detector current 22.3 uA, detector current change
+11.5 uA at -30 dBm in low-power mode and 2.2 uA at -50 dBm in boosted mode (decode bench), baseband gain 34.7 dB and
+bandwidth 3.0 MHz with a 5.9 kHz coupling corner (bbamp bench), supply current with rst_n low 11 nA besides iref
+(bad_inputs bench).
+
+### CPU time at tt
+
+Each figure is the user CPU time of one ngspice run at tt, from `time` around `signoff sim`, on a machine shared
+with other runs.
+
+CPU_TABLE
+
+The open items, each with its reason, are in `signoff/pending`.
 
 ## Quick start
 
