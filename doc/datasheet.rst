@@ -85,7 +85,53 @@ model adds it back. The tester predicts the RF response as follows:
 - inject a step through itest and read the baseband output at atest (`atest_sel` low), which gives the transimpedance
   that turns the predicted current change into a baseband voltage.
 
-Results
--------
+Operating figures
+-----------------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Source
+   * - detector current I_c0 (target 20 uA)
+     - 22.3 uA
+     - decode bench
+   * - detector current change at -30 dBm, low-power
+     - 11.5 uA
+     - decode bench
+   * - detector current change at -50 dBm, boosted
+     - 2.2 uA
+     - decode bench
+   * - low-power supply current, iref included
+     - 58.3 uA
+     - power bench
+   * - boosted power at 1.2 V
+     - 8.58 mW
+     - power bench
+   * - LNA-mode gain, S11, S22
+     - 24.8 dB, -17.3 dB, -10.2 dB
+     - lna bench
+   * - baseband gain, bandwidth, coupling corner
+     - 34.7 dB, 3.0 MHz, 5.9 kHz
+     - bbamp bench
+   * - slicer trips at its input (up, down)
+     - 73 mV, 42 mV
+     - scratch deck of the slicer
+   * - loop lock from power-up
+     - 14.1 us
+     - startup bench
+   * - baseband transimpedance seen at atest
+     - 394 kOhm
+     - responsivity bench
+
+The results of every row at every corner are in the README. Every figure is from the schematic with estimated wire
+loads, because the core is not drawn yet.
+
+Wake-up from a real carrier
+---------------------------
+
+.. image:: wake_tt.png
+
+A 300 ns burst at -30 dBm in low-power mode, 1 us after hold, through the whole circuit at tt (wake bench). The plot
+is made by `doc/plot_wake.py` from the bench's waveform file.

@@ -82,6 +82,12 @@ Benches
 - **Idle current window too short.** The decode bench took the idle detector current over the 10 ns before the
   burst, where the tracked circuit takes steps of 50 ns, so the measure failed and the pattern run got an empty
   step. The idle window is now 500 ns.
+- **Step cost four times the plan.** The plan budgeted 5 ms a whole-circuit time step. The first assembled decode
+  deck took 4.3 ms a Newton iteration (about 430 PSP devices, 170 of them in the logic's cells) and about four
+  iterations an accepted carrier step, so about 20 ms a step (scratch copy of the decode deck with `rusage`, tt). A
+  30 ns burst costs 7 to 25 CPU minutes depending on the swing, and the wake bench's 300 ns burst more than an hour
+  with Gear. The wake deck uses the trapezoidal rule (about 22 points a cycle, a quarter cheaper), decode has
+  `minutes = 60` and wake `minutes = 90`. CI therefore runs well past its 30 minute aim.
 - **KLU in the whole circuit.** With `.options klu` the whole-circuit decks needed about 60 Newton iterations a time
   point and a decode run timed out after 30 minutes (decode bench, tt). The same 3 us of power-up took 850 s with
   KLU and 9 s with the default solver in a scratch copy of the deck. Every deck uses the default solver.
@@ -119,7 +125,14 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **atest reading of the baseband at ss_cold.** In the responsivity bench at ss_cold the atest reading of the
-  baseband output did not move with a 50 nA injected step (transimpedance printed as -8.9 kOhm, against 119 kOhm at
-  tt). The baseband amplifier was saturated by the pre-charge fault above, and the bench has not been run again at
-  ss_cold since the fix, so the item stays in the pending list.
+- **Detector current 13% high**, as noted under the detector stage. It stands in the pending list.
+- **Interstage stability.** Only the two-port stability factor of the chain is checked in boosted mode. Stability at
+  each interstage node is not checked yet, and stands in the pending list.
+
+Closed findings
+---------------
+
+- **atest reading of the baseband at ss_cold.** Before the pre-charge fix the atest reading of the baseband output
+  did not move with a 50 nA injected step at ss_cold (responsivity bench, transimpedance printed as -8.9 kOhm). The
+  amplifier was saturated by the pre-charge fault above. After the fix the same bench gives 592 kOhm at ss_cold,
+  394 kOhm at tt and 248 kOhm at ff_hot (CI run of the commit that made the switches transmission gates).
