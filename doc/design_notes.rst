@@ -88,6 +88,10 @@ Benches
   30 ns burst costs 7 to 25 CPU minutes depending on the swing, and the wake bench's 300 ns burst more than an hour
   with Gear. The wake deck uses the trapezoidal rule (about 22 points a cycle, a quarter cheaper), decode has
   `minutes = 60` and wake `minutes = 90`. CI therefore runs well past its 30 minute aim.
+- **Logic netlist as a netlist key.** The control logic was first listed with signoff's `netlist` key. The whole
+  `signoff run` then also asked for a schematic of wurx_ctrl for every whole-circuit row that spans several corners,
+  found none, and left decode and startup unmeasured (run A in the README). The generated cell netlist is now the
+  logic's schematic, and `signoff sim` runs those rows at several corners in one call.
 - **KLU in the whole circuit.** With `.options klu` the whole-circuit decks needed about 60 Newton iterations a time
   point and a decode run timed out after 30 minutes (decode bench, tt). The same 3 us of power-up took 850 s with
   KLU and 9 s with the default solver in a scratch copy of the deck. Every deck uses the default solver.
