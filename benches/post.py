@@ -179,6 +179,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (MeasureError, KeyError) as error:
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"post.py: {error}", file=sys.stderr)
         sys.exit(1)
