@@ -74,7 +74,8 @@ five mismatch samples (run A). Further figures at tt are in the datasheet.
 Each figure is the CPU time of one ngspice run at tt, from `time` around `signoff sim` or from the start and end of
 the run in run A, on an 8-core machine shared with other runs. The plan budgeted 5 ms a whole-circuit step. The
 circuit needs about 20 ms (see the design notes), so the carrier benches are three to four times the plan and CI runs
-about an hour, well past its 30 minute aim.
+for an hour to an hour and a half, well past its 30 minute aim. The wake run alone takes an hour, and in a run of the
+final commit signoff had not started it 15 minutes in, behind the decode runs.
 
 | bench | scope | runs in CI | CPU a run at tt |
 |---|---|---|---|
