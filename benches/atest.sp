@@ -26,7 +26,8 @@ xtst1 tst_src tst1 pin_drive
 xtst4 tst_src tst4 pin_drive
 
 * BUFFER SOURCES
-* vbase is the det_core follower output (about 4 kOhm at 8 uA) with its 10 pF. vbb comes from bb_amp, receiving.
+* vbase is the det_core follower output (about 4 kOhm at 8 uA) with its 10 pF. bb_amp tracks, so vbb sits at its
+* pre-charge level, the baseline that a reading starts from. In hold it would float wherever leakage put it.
 vbase_src base_src 0 0.75
 rbase1 base_src vbase1 4k
 cbase1 vbase1 vss 10p
@@ -37,7 +38,7 @@ rdet1 shunt_src vdet1 15k
 rrep1 shunt_src vrep1 15k
 rdet4 shunt_src vdet4 15k
 rrep4 shunt_src vrep4 15k
-xbb vdet1 vrep1 vdet4 vrep4 sel4 vdd vss vbn vbp vbb vbbn vdd vss bb_amp
+xbb vdet1 vrep1 vdet4 vrep4 sel4 vdd vdd vbn vbp vbb vbbn vdd vss bb_amp
 xw_vbb vbb vss cparasitic c=10f
 xw_vbbn vbbn vss cparasitic c=10f
 iitest vdd itest 0.5u

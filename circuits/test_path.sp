@@ -48,17 +48,19 @@ xmselbb_n buffer_in asel_b vbb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p p
 xmselbb_p buffer_in asel_on vbb vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * BUFFER INPUT STAGE
-* atest feeds back on the gate of xmin_neg, so the buffer has unity gain.
+* atest feeds back on the gate of xmin_neg, so the buffer has unity gain. The loads are wide and short so that
+* their V_SG stays near 0.4 V. The pair then keeps its drain-source headroom with its input 0.3 V above the
+* baseband pre-charge level at ss, 85 C and 1.08 V.
 xmtail tail_src vbn vss vss sg13_lv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA, two units
 xmtail_en tail aten_on tail_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmin_neg mirror atest tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.2p ad=3.8p ps=26.1u pd=22.1u ; 1 uA, weak inversion for 0.5 mV offset
 xmin_pos stage1 buffer_in tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.2p ad=3.8p ps=26.1u pd=22.1u ; matches xmin_neg
-xmload_a mirror mirror vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA unit
-xmload_b stage1 mirror vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmload_a mirror mirror vdd vdd sg13_lv_pmos w=16u l=1u as=5.4p ad=5.4p ps=32.7u pd=32.7u ; 1 uA unit, weak inversion
+xmload_b stage1 mirror vdd vdd sg13_lv_pmos w=16u l=1u as=5.4p ad=5.4p ps=32.7u pd=32.7u
 
 * BUFFER OUTPUT STAGE
 * xmout carries 20 load units at 20 uA, so stage1 rests at the mirror voltage and the offset is not systematic.
-xmout atest stage1 vdd vdd sg13_lv_pmos w=2u l=2u m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA into 10 pF
+xmout atest stage1 vdd vdd sg13_lv_pmos w=16u l=1u m=20 as=5.4p ad=5.4p ps=32.7u pd=32.7u ; 20 uA into 10 pF
 xmout_sink sink_src vbn vss vss sg13_lv_nmos w=1u l=2u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 uA, 20 units
 xmout_en atest aten_on sink_src vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrzero stage1 comp_mid vss rppd w=0.5u l=9u b=0 ; 5 kOhm, moves the Miller zero into the left half plane
