@@ -33,6 +33,7 @@ xmswitch vdet amp_b vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps
 xcdecouple vdet vss cap_cmim w=26u l=26u ; 1 pF, RF ground for the load coil, pole with R_sh near 10 MHz
 
 * R_sh and R_rep are 7.5 kOhm units of one width, 2 for the shunt and 20 for the replica, interleaved in layout
+* with a shorted dummy at each end of the row.
 xrshunt1 vdd shunt_mid vss rppd w=2u l=57.8u b=0 ; R_sh 15 kOhm, 0.3 V at 20 uA
 xrshunt2 shunt_mid vdet vss rppd w=2u l=57.8u b=0
 xrrep1 vdd rep1 vss rppd w=2u l=57.8u b=0 ; R_rep 150 kOhm, 0.3 V at 2 uA
@@ -55,6 +56,8 @@ xrrep17 rep16 rep17 vss rppd w=2u l=57.8u b=0
 xrrep18 rep17 rep18 vss rppd w=2u l=57.8u b=0
 xrrep19 rep18 rep19 vss rppd w=2u l=57.8u b=0
 xrrep20 rep19 vrep vss rppd w=2u l=57.8u b=0
+xrdummy1 vss vss vss rppd w=2u l=57.8u b=0
+xrdummy2 vss vss vss rppd w=2u l=57.8u b=0
 
 * REPLICA SINK
 xmrep_switch vrep det_on rep_sink vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -74,15 +77,27 @@ xmouter vint track hold_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 xmguard hold_mid hold vguard vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmclear hold_mid det_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties chold while the stage is not detecting
 xminner vhold hold_b hold_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; near zero V_DS in hold
-xchold vhold vss cap_cmim w=116u l=116u ; 20 pF
+* C_hold is four adjacent units, because the kit's MIM.g allows at most 5625 um2 a device.
+xchold1 vhold vss cap_cmim w=58u l=58u ; 20 pF in all
+xchold2 vhold vss cap_cmim w=58u l=58u
+xchold3 vhold vss cap_cmim w=58u l=58u
+xchold4 vhold vss cap_cmim w=58u l=58u
 
 * FOLLOWER
 * Gate area stays near 60 um2 because the follower's gate current, not junction leakage, sets the hold droop.
 * A longer gate lowers 1/f noise but raises V_SG and the tunnelling current with it.
 xmfollower vss vhold vbase vbase sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=83u pd=62u ; 8 uA, V_SG about 0.37 V, bulk on source
-xmfollow_src follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 uA, eight units
+xmfollow_src1 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 uA in eight units
+xmfollow_src2 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfollow_src3 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfollow_src4 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfollow_src5 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfollow_src6 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfollow_src7 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfollow_src8 follow_src vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfollow_en vbase det_b follow_src vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbase_clear vbase det_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcbase vbase vss cap_cmim w=82u l=82u ; 10 pF
+xcbase1 vbase vss cap_cmim w=58u l=58u ; 10 pF in two units
+xcbase2 vbase vss cap_cmim w=58u l=58u
 
 .ends det_core
