@@ -3,12 +3,14 @@ CONFIG := signoff/bugwake.toml
 BENCH ?= wake
 CORNER ?= tt
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 WAKE_RUN := build/signoff/bugwake.sim.wake/spec/wake/tt
 
-.PHONY: all deps logic test bench wake signoff ci clean
+.PHONY: all deps logic layout layout-png test bench wake signoff ci clean
 
-all: deps logic
+all: deps logic layout
 
 deps: build/.deps
 
@@ -22,6 +24,14 @@ logic: build/wurx_ctrl.sp
 
 build/wurx_ctrl.sp: rtl/wurx_ctrl.sv flow/synth.ys flow/logic_netlist.py
 	$(PYTHON) flow/logic_netlist.py
+
+# DRAWN CORE
+# The script runs every time (two seconds), so that a planted layout fault always reaches the GDS.
+layout:
+	$(KLAYOUT) -r layout/det_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/det_core_png.py
 
 # TESTS OF THE PROJECT'S OWN CODE
 test: deps
