@@ -80,8 +80,8 @@ def label(net, layer, x, y):
 
 # CHANNELS
 # Each row of devices hands its pins to the channel above it (or, for the resistor row's lower ends, below it).
-# A pin reaches its net's Metal3 track by a straight Metal2 stub, and a net that has tracks in several channels is
-# joined by a Metal4 trunk at the left edge.
+# A pin reaches its net's Metal3 track by a straight Metal2 stub, and the tracks of one net in several channels
+# are joined by Metal4 trunks at the left edge and, for the resistor row, between the rows and the resistors.
 
 class Channel:
     def __init__(self, name, direction=1):
@@ -126,23 +126,20 @@ class Channel:
 
 
 def draw_tracks(channels, trunks, ports):
+    """Tracks reach every trunk of their net that passes their channel; each trunk is a list (net, x, channels)."""
     for channel in channels:
         for net, (low, high) in channel.spans().items():
-            if net in trunks:
-                low = min(low, trunks[net])
+            crossing = [x for trunk_net, x, joined in trunks if trunk_net == net and channel in joined]
+            low, high = min([low, *crossing]), max([high, *crossing])
             y, half = channel.tracks[net], WIDE.get(net, TRACK) / 2
             box("Metal3", low - 0.6, y - half, max(high, low + 1.5) + 0.6, y + half)
-            if net in trunks:
-                x = trunks[net]
+            for x in crossing:
                 via(3, x, y, None, None)
-                box("Metal4", x - TRUNK / 2, y - half, x + TRUNK / 2, y + half)
             if net in ports:
                 label(net, "Metal3", low - 0.3, y)
                 ports.remove(net)
-    for net, x in trunks.items():
-        ys = [channel.tracks[net] for channel in channels if net in channel.tracks]
-        if len(ys) < 2:
-            raise SystemExit(f"the trunk of {net} joins only {len(ys)} track")
+    for net, x, joined in trunks:
+        ys = [channel.tracks[net] for channel in joined]
         width = WIDE.get(net, TRUNK)
         box("Metal4", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
 
@@ -271,40 +268,11 @@ def drop(channel, net, x, group, kind):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# RESISTOR ROW
-# Order from the left: dummy, R_rep 1-5, R_sh 1, R_rep 6-15, R_sh 2, R_rep 16-20, dummy, so that both resistors
-# share one centroid. The replica runs as a serpentine with links between neighbours at alternate ends.
-
-PITCH_R = 3.0
-below_r, above_r = Channel("below resistors", -1), Channel("above resistors")
-order = ["dummy"] + [f"rep{n}" for n in range(1, 6)] + ["sh1"] + [f"rep{n}" for n in range(6, 16)] + ["sh2"] \
-    + [f"rep{n}" for n in range(16, 21)] + ["dummy"]
-ends = {}
-for slot, unit in enumerate(order):
-    ends.setdefault(unit, []).append(rppd(slot * PITCH_R, 0.0, 2.0, 57.8))
-
-for lower, upper in ends["dummy"]:
-    above_r.pin("vss", upper.center().x, upper.center().y, landed=False)
-    below_r.pin("vss", lower.center().x, lower.center().y, landed=False)
-chain = [ends[f"rep{n}"][0] for n in range(1, 21)]
-for n in range(19):
-    side = 1 if n % 2 == 0 else 0
-    link(chain[n][side], chain[n + 1][side])
-(shunt1_lower, shunt1_upper), = ends["sh1"]
-(shunt2_lower, shunt2_upper), = ends["sh2"]
-for channel, net, end in [(below_r, "vdd", chain[0][0]), (below_r, "vrep", chain[19][0]),
-                          (below_r, "vdd", shunt1_lower), (above_r, "shunt_mid", shunt1_upper),
-                          (above_r, "shunt_mid", shunt2_upper), (below_r, "vdet", shunt2_lower)]:
-    channel.pin(net, end.center().x, end.center().y, landed=False)
-below_r.lay(chain[0][0].bottom, ["vss", "vdd", "vrep", "vdet"])
-row_top = above_r.lay(chain[0][1].top, ["shunt_mid", "vss"])
-
-# ---------------------------------------------------------------------------------------------------------------
 # NMOS ROW
 
 GAP = 2.4
 channel_n = Channel("above nmos")
-y_n = row_top + 4.0
+y_n = 4.0
 x = 2.0
 for name, w, l, drain, gate, source in [
     ("xidet_n", 0.5, 0.13, "det_b", "det", "vss"),
@@ -325,6 +293,7 @@ for name, w, l, drain, gate, source in [
     x, low = mos("nmos", channel_n, x, y_n, w, l, drain, gate, source)
     x += GAP
 channel_n.pin("vss", 0.6, tap_bar("ptap1", 0.0, x, low - 2.0), landed=False)
+stack_right = x
 row_top = channel_n.lay(y_n + 2.0, ["vss", "det", "det_b", "det_on", "amp", "amp_b", "trk", "trk_b", "track",
                                      "hold", "hold_b", "base_feed", "base_off", "vrep", "rep_sink", "vbn"])
 
@@ -355,6 +324,7 @@ for name, w, l, drain, gate, source, ng, strap in [
     lowest = min(lowest, low)
 box("NWell", -0.5, lowest - 2.4, x, y_p + 6.0)
 channel_p.pin("vdd", 0.6, tap_bar("ntap1", 0.0, x - 0.5, lowest - 2.0), landed=False)
+stack_right = max(stack_right, x)
 row_top = channel_p.lay(y_p + 6.5, ["vdd", "det", "det_b", "det_on", "amp", "amp_b", "trk", "trk_b", "track",
                                      "ptrack", "hold", "phold", "hold_b", "base_feed", "vb_lna", "vbase", "vbp",
                                      "follow_src", "vdet"])
@@ -398,6 +368,41 @@ for x_side in (ring_left, ring_right - 1.0):
     place("ptap1", x_side, ring_bottom + 1.4, w=1.0, l=ring_top - ring_bottom - 2.8)
     box("Metal1", x_side + 0.08, ring_bottom + 0.5, x_side + 0.92, ring_top + 0.5)
 channel_h.pin("vss", ring_left + 0.5, ring_top + 0.5, landed=False)
+stack_right = max(stack_right, ring_right)
+
+# ---------------------------------------------------------------------------------------------------------------
+# RESISTOR ROW
+# Right of the rows. Order from the left: dummy, R_rep 1-5, R_sh 1, R_rep 6-15, R_sh 2, R_rep 16-20, dummy, so that
+# both resistors share one centroid. The replica runs as a serpentine with links between neighbours at alternate
+# ends. Its four supply and output nets reach the rows' channels by trunks in the gap on its left.
+
+PITCH_R = 3.0
+right_trunks = {"vss": stack_right + 2.0, "vdd": stack_right + 4.2, "vrep": stack_right + 6.2,
+                "vdet": stack_right + 7.9}
+bank_x = stack_right + 11.0
+below_r, above_r = Channel("below resistors", -1), Channel("above resistors")
+order = ["dummy"] + [f"rep{n}" for n in range(1, 6)] + ["sh1"] + [f"rep{n}" for n in range(6, 16)] + ["sh2"] \
+    + [f"rep{n}" for n in range(16, 21)] + ["dummy"]
+ends = {}
+for slot, unit in enumerate(order):
+    ends.setdefault(unit, []).append(rppd(bank_x + slot * PITCH_R, y_n, 2.0, 57.8))
+
+for lower, upper in ends["dummy"]:
+    above_r.pin("vss", upper.center().x, upper.center().y, landed=False)
+    below_r.pin("vss", lower.center().x, lower.center().y, landed=False)
+chain = [ends[f"rep{n}"][0] for n in range(1, 21)]
+for n in range(19):
+    side = 1 if n % 2 == 0 else 0
+    link(chain[n][side], chain[n + 1][side])
+(shunt1_lower, shunt1_upper), = ends["sh1"]
+(shunt2_lower, shunt2_upper), = ends["sh2"]
+for channel, net, end in [(below_r, "vdd", chain[0][0]), (below_r, "vrep", chain[19][0]),
+                          (below_r, "vdd", shunt1_lower), (above_r, "shunt_mid", shunt1_upper),
+                          (above_r, "shunt_mid", shunt2_upper), (below_r, "vdet", shunt2_lower)]:
+    channel.pin(net, end.center().x, end.center().y, landed=False)
+below_r.lay(chain[0][0].bottom, ["vss", "vdd", "vrep", "vdet"])
+if above_r.lay(chain[0][1].top, ["shunt_mid", "vss"]) > y_h + 13.0:
+    raise SystemExit("the resistor row reaches the channel above the hold row")
 
 # ---------------------------------------------------------------------------------------------------------------
 # CAPACITORS
@@ -431,14 +436,19 @@ for x_group, columns, rows, size, net, top_x, bottom_x in plans:
 # TRUNKS AND PORTS
 
 PORTS = "c b vdet vrep vint vguard vhold vbase vb_lna det amp trk vbn vbp vdd vss".split()
-channels = [below_r, above_r, channel_n, channel_p, channel_h]
-trunks, x_trunk = {}, -1.5
-for channel in channels:
+stack = [channel_n, channel_p, channel_h]
+trunks, x_trunk = [], -1.5
+for channel in stack:
     for net in channel.tracks:
-        if net not in trunks and sum(net in other.tracks for other in channels) > 1:
+        joined = [other for other in stack if net in other.tracks]
+        if len(joined) > 1 and net not in [trunk[0] for trunk in trunks]:
             width = WIDE.get(net, TRUNK)
-            trunks[net] = x_trunk - width / 2
+            trunks.append((net, x_trunk - width / 2, joined))
             x_trunk -= width + 0.8
+for net, x in right_trunks.items():
+    joined = [channel for channel in (below_r, above_r) if net in channel.tracks]
+    trunks.append((net, x, joined + [channel_p if net == "vdd" else channel_h]))
+channels = [below_r, above_r, *stack]
 unlabelled = list(PORTS)
 draw_tracks(channels, trunks, unlabelled)
 if unlabelled:

@@ -4,7 +4,7 @@ import klayout.lay as lay
 
 SOURCE = os.environ.get("DET_CORE_GDS", "build/layout/det_core.gds")
 OUTPUT = os.environ.get("DET_CORE_PNG", "doc/det_core_layout.png")
-SHOWN = {1, 5, 8, 10, 30, 50, 67, 126, 31, 36}  # diffusion, poly, metals, well and MIM
+SHOWN = {1, 5, 128, 8, 10, 30, 50, 67, 126, 31, 36}  # diffusion, poly, resistor poly, metals, well and MIM
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
