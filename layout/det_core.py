@@ -172,8 +172,8 @@ def mos(kind, channel, x, y, w, l, drain, gate, source, ng=1, strap=STUB):
     sources, drains = strips[0::2], strips[1::2]
     for strip, y_strap in [(strip, source_y) for strip in sources] + [(strip, drain_y) for strip in drains]:
         box("Metal1", strip.left, y_strap - strap / 2 - 0.1, strip.right, active.bottom + 0.1)
-        square("Metal1", strip.center().x, y_strap, PAD) if strap <= PAD else box(
-            "Metal1", strip.center().x - PAD / 2, y_strap - strap / 2, strip.center().x + PAD / 2, y_strap + strap / 2)
+        landing = max(strap, PAD)
+        box("Metal1", strip.center().x - PAD / 2, y_strap - landing / 2, strip.center().x + PAD / 2, y_strap + landing / 2)
         vias(1, strip.center().x - 0.15, y_strap - strap / 2 + 0.05, strip.center().x + 0.15, y_strap + strap / 2 - 0.05)
     source_x = active.left - 0.6 - strap / 2
     drain_x = active.right + 0.6 + strap / 2
@@ -255,7 +255,6 @@ def cap_group(x, y, columns, rows, size):
 def drop(channel, net, x, group, kind):
     """Bring a top plate (TopMetal1) or a bottom plate (Metal5) down to its Metal3 track."""
     y = channel.tracks[net]
-    half = WIDE.get(net, TRACK) / 2
     if kind == "top":
         box("TopMetal1", x - 1.0, y - 1.0, x + 1.0, group.bottom + 3.0)
         square("TopVia1", x, y, 0.42)
@@ -379,6 +378,7 @@ stack_right = max(stack_right, ring_right)
 PITCH_R = 3.0
 right_trunks = {"vss": stack_right + 2.0, "vdd": stack_right + 4.2, "vrep": stack_right + 6.2,
                 "vdet": stack_right + 7.9}
+reaches = {"vss": "above hold", "vdd": "above pmos", "vrep": "above nmos", "vdet": "above pmos"}
 bank_x = stack_right + 11.0
 below_r, above_r = Channel("below resistors", -1), Channel("above resistors")
 order = ["dummy"] + [f"rep{n}" for n in range(1, 6)] + ["sh1"] + [f"rep{n}" for n in range(6, 16)] + ["sh2"] \
@@ -400,26 +400,34 @@ for channel, net, end in [(below_r, "vdd", chain[0][0]), (below_r, "vrep", chain
                           (below_r, "vdd", shunt1_lower), (above_r, "shunt_mid", shunt1_upper),
                           (above_r, "shunt_mid", shunt2_upper), (below_r, "vdet", shunt2_lower)]:
     channel.pin(net, end.center().x, end.center().y, landed=False)
+UNIT, SPACE = 58.0, 2.0
+replica_x, replica_y = bank_x + len(order) * PITCH_R + 2.0, y_n
+decouple_x, decouple_y = replica_x + 14.0, replica_y + 36.0 + 2.5
+below_r.drop("vrep", replica_x + 6.0, "top")
+below_r.drop("vss", replica_x + 3.0, "bottom")
+below_r.drop("vdet", replica_x + 39.0, "top")
 below_r.lay(chain[0][0].bottom, ["vss", "vdd", "vrep", "vdet"])
+replica = cap_group(replica_x, replica_y, 1, 1, 36.0)
+decouple = cap_group(decouple_x, decouple_y, 1, 1, 26.0)
+box("Metal5", decouple_x, replica.top, decouple_x + 16.0, decouple.bottom)
+drop(below_r, "vrep", replica_x + 6.0, replica, "top")
+drop(below_r, "vss", replica_x + 3.0, replica, "bottom")
+drop(below_r, "vdet", replica_x + 39.0, decouple, "top")
 if above_r.lay(chain[0][1].top, ["shunt_mid", "vss"]) > y_h + 13.0:
     raise SystemExit("the resistor row reaches the channel above the hold row")
 
 # ---------------------------------------------------------------------------------------------------------------
 # CAPACITORS
 # Units of 58 um stay under the kit's 5625 um2 a MIM device. The four hold units sit together over the ring, and
-# each group comes down to the channel below at one place for its top plate and one for its bottom plate.
+# each group comes down to the channel below at one place for its top plate and one for its bottom plate. The
+# replica and decoupling capacitors sit right of the resistor row, the smaller one above, and come down to the
+# channel below the resistors.
 
-UNIT, SPACE = 58.0, 2.0
 hold_x = ring_left
 base_x = hold_x + 2 * UNIT + SPACE + 4.0
-replica_x = base_x + UNIT + 4.0
-decouple_x = replica_x + 36.0 + 4.0
-follower_gate_x = follower_x + 0.0
 plans = [  # x, columns, rows, size, net, top-plate drop, bottom-plate drop
     (hold_x, 2, 2, UNIT, "vhold", well_right - 6.0, hold_x + 3.0),
     (base_x, 1, 2, UNIT, "vbase", base_x + 6.0, base_x + 3.0),
-    (replica_x, 1, 1, 36.0, "vrep", replica_x + 6.0, replica_x + 3.0),
-    (decouple_x, 1, 1, 26.0, "vdet", decouple_x + 6.0, decouple_x + 3.0),
 ]
 for x_group, columns, rows, size, net, top_x, bottom_x in plans:
     channel_h.drop(net, top_x, "top")
@@ -447,7 +455,7 @@ for channel in stack:
             x_trunk -= width + 0.8
 for net, x in right_trunks.items():
     joined = [channel for channel in (below_r, above_r) if net in channel.tracks]
-    trunks.append((net, x, joined + [channel_p if net == "vdd" else channel_h]))
+    trunks.append((net, x, joined + [channel for channel in stack if channel.name == reaches[net]]))
 channels = [below_r, above_r, *stack]
 unlabelled = list(PORTS)
 draw_tracks(channels, trunks, unlabelled)

@@ -17,5 +17,6 @@ for layer in view.each_layer():
     layer.visible = info[0] in SHOWN and info[1] == 0
 view.max_hier()
 view.zoom_fit()
-view.save_image(OUTPUT, 900, 900)
+box = view.box()
+view.save_image(OUTPUT, 900, round(900 * box.height() / box.width()))
 print(f"wrote {OUTPUT}: {os.path.getsize(OUTPUT) // 1024} kB")
