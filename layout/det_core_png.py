@@ -16,7 +16,9 @@ for layer in view.each_layer():
     info = layer.source_layer, layer.source_datatype
     layer.visible = info[0] in SHOWN and info[1] == 0
 view.max_hier()
-view.zoom_fit()
-box = view.box()
-view.save_image(OUTPUT, 900, round(900 * box.height() / box.width()))
+outline = view.cellview(0).cell.dbbox()
+width, height = 900, round(900 * outline.height() / outline.width())
+view.resize(width, height)
+view.zoom_box(outline.enlarged(2.0, 2.0))
+view.save_image(OUTPUT, width, height)
 print(f"wrote {OUTPUT}: {os.path.getsize(OUTPUT) // 1024} kB")
