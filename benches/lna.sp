@@ -1,6 +1,9 @@
 lna: S-parameters and stability of the RF chain in LNA and boosted modes
 
 .include circuits/lna_chain.sp
+.include circuits/lna_stage.sp
+.include circuits/coil.sp
+.include circuits/bias_gen.sp
 .csparam vdd_level = {vdd}
 
 * SUPPLY AND BIAS
