@@ -2,7 +2,7 @@ import os
 
 import klayout.db as db
 
-OUTPUT = os.environ.get("DET_CORE_GDS", "build/layout/det_core.gds")
+OUTPUT = "build/layout/det_core.gds"
 GRID = 0.005
 
 LAYERS = {
@@ -185,7 +185,8 @@ def mos(kind, channel, x, y, w, l, drain, gate, source, ng=1, strap=STUB):
 
 
 def tap_bar(kind, x1, x2, y):
-    """A 1 um high substrate or well tie from x1 to x2 with its lower edge at y. Returns its Metal1 centre line."""
+    """A substrate or well tie from x1 to x2 with its lower edge at y. Returns its Metal1 centre line."""
+    # 1 um high, because ntap1 draws nBuLay under its whole area and NBL.a wants 1 um.
     place(kind, x1, y, w=x2 - x1, l=1.0)
     return y + 0.5
 
@@ -418,7 +419,7 @@ if above_r.lay(chain[0][1].top, ["shunt_mid", "vss"]) > y_h + 13.0:
 
 # ---------------------------------------------------------------------------------------------------------------
 # CAPACITORS
-# Units of 58 um stay under the kit's 5625 um2 a MIM device. The four hold units sit together over the ring, and
+# Units of 58 um stay under the kit's 5625 um2 a MIM device. The four hold units sit together above the ring, and
 # each group comes down to the channel below at one place for its top plate and one for its bottom plate. The
 # replica and decoupling capacitors sit right of the resistor row, the smaller one above, and come down to the
 # channel below the resistors.

@@ -2,8 +2,8 @@ import os
 
 import klayout.lay as lay
 
-SOURCE = os.environ.get("DET_CORE_GDS", "build/layout/det_core.gds")
-OUTPUT = os.environ.get("DET_CORE_PNG", "doc/det_core_layout.png")
+SOURCE = "build/layout/det_core.gds"
+OUTPUT = "doc/det_core_layout.png"
 SHOWN = {1, 5, 128, 8, 10, 30, 50, 67, 126, 31, 36}  # diffusion, poly, resistor poly, metals, well and MIM
 
 view = lay.LayoutView()
