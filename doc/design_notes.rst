@@ -44,6 +44,12 @@ Bias generator, loop and test path
   l=16u, so the input offset moves from -10 mV at 0.15 V to +8 mV at 0.45 V. Long sinks and degeneration to 3 uS
   keep it there. Not fixed further in this cut.
 - **Guard buffer margin.** The Miller zero resistor was too small and left 43 to 50 deg. 52 kOhm gives 68 to 83 deg.
+- **Test buffer read a floating baseband node.** The atest bench held bb_amp in hold, so its operating point left
+  the baseband output wherever leakage put it, 0.85 V at ss, 85 C, 1.08 V, against a pre-charge level of 0.56 V
+  there. The input pair then had 14 mV of V_DS and the buffer's loop gain fell to 19.7 dB (atest bench at that
+  crossing). The bench now lets bb_amp track, so the baseband sits at its pre-charge level. The loads of the input
+  stage went from w=2u l=2u to w=16u l=1u, which lowers their V_SG to about 0.4 V, and the buffer keeps at least
+  54 dB of loop gain with its input up to 0.9 V at that crossing (DC sweep of a copy of the atest run).
 
 Baseband and slicer
 -------------------
