@@ -37,10 +37,12 @@ def run(bench, crossing, cores):
     return parse(done.stdout + done.stderr)
 
 
-def main(out="build/crossings.md", cores=2):
+def main(out="build/crossings.md", benches=(), cores=2):
     lines = ["| bench | blocks | crossing | row | status | worst and range |", "|---|---|---|---|---|---|"]
     broken_runs = []
     for bench, blocks in BENCHES.items():
+        if benches and bench not in benches:
+            continue
         for crossing in CROSSINGS:
             rows, broken = run(bench, crossing, cores)
             broken_runs += broken
@@ -55,4 +57,4 @@ def main(out="build/crossings.md", cores=2):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:2]))
+    sys.exit(main(sys.argv[1], sys.argv[2:]) if len(sys.argv) > 1 else main())

@@ -109,3 +109,94 @@ keeps each failing case, what was done about it and the run that covers it.
        search so that stage 4 runs at its detecting current. Stability at each interstage node is not checked yet and
        stands in the pending list.
      - lna_stability_boost (own row)
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was reviewed as built (cases D1 to D9), from its netlists, a whole sign-off run and short benches run
+at the crossings of the specification's ranges. The plan was then revised and read once more (cases E1 to E7).
+D4 and D7 belong to the model and the slicer bench, and E3 and E5 to the model and the logic flow, so they are not
+in this table yet. Run C is the final CI run of this round (README), and the crossings are in `doc/crossings.rst`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - A whole sign-off run took about 430 CPU-minutes, mostly the carrier steps of decode on the whole circuit.
+     - serious
+     - decode's corner runs measure the burst on the analog level without the logic and inject the pattern into
+       the whole circuit. Benches whose figures no model is compared with run the trapezoidal rule, and halving the
+       step moves the carrier figure by less than 0.2 dB in each mode (`make convergence`).
+     - CPU table of the README (run C)
+   * - D2
+     - The beta helper of bias_gen had 34 deg of phase margin at ff, -20 C, 1.32 V.
+     - serious
+     - A 2 kOhm rppd in series with the 4 pF compensation capacitor adds a zero near 20 MHz. The least margin is
+       79.8 deg, at that crossing.
+     - biasgen_stability and biasgen_stability_temp (own row, -20 and 85 C at every corner)
+   * - D3
+     - LNA-mode gain fell from 27.8 dB at -20 C to 21.1 dB at 85 C at tt, and to 16.8 dB at ss, 85 C, 1.08 V, because
+       the stages ran at a constant current.
+     - moderate
+     - A delta-V_BE core sets the beta helper's target, so the stage current rises with absolute temperature (1.75,
+       2.03 and 2.35 mA at -20, 27 and 85 C at tt). The gain at ss, 85 C, 1.08 V is 18.1 dB.
+     - lna_gain_temp (own row), stage_startup rows (own), biasgen_startup (own row)
+   * - D5
+     - The detector current settled at 22.3 to 23.9 uA against 20 uA, because every weak-inversion vbn copy ran
+       13% high by DIBL.
+     - minor
+     - Three of the four vbn reference units sit under a cascode like the replica switch, so their drains sit where
+       the copies' drains sit. I_c0 is 20.0 to 20.6 uA at the three corners.
+     - startup (ic_final_ua), detector_current_spread (own row)
+   * - D6
+     - decode_sens_mismatch allowed a mean of 0.2 errors though every sample decoded.
+     - minor
+     - Every sample must decode with no error.
+     - decode_sens_mismatch (own row)
+   * - D8
+     - The test buffer's loop gain reading the baseband was 19.7 dB at ss, 85 C, 1.08 V.
+     - minor
+     - The bench left bb_amp in hold, so the baseband floated at 0.85 V against its 0.56 V pre-charge level there.
+       The bench now tracks, and the buffer's loads are wider and shorter, so its input pair keeps headroom up to
+       0.9 V at that crossing.
+     - atest_gain and atest_gain_hot_low (own rows)
+   * - D9
+     - The control-pin block stood in five decks and wurx_top's wiring in the responsivity deck.
+     - minor
+     - One control-pin subcircuit in `benches/pins.sp`, and wurx_top split into wurx_analog (every analog block
+       and its wire loads) and the logic, so responsivity instantiates wurx_analog.
+     - reading of the decks
+   * - E1
+     - A split decode would test a mismatch sample at a current change drawn from another netlist.
+     - serious
+     - Mismatch samples keep the burst and the pattern in one whole-circuit deck. Only corner runs split.
+     - decode_lp_mismatch, decode_sens_mismatch
+   * - E2
+     - The plan's CPU budget did not close, and wake's 300 ns burst cannot run in 20 minutes.
+     - serious
+     - At most 200 CPU-minutes with the planted faults, every run within 20 minutes except wake, which may take 45.
+       wake keeps its 300 ns burst, so it sets CI's wall time above the 30-minute aim.
+     - CPU table of the README (run C)
+   * - E4
+     - One MIM device may not exceed 5625 um2, and C_hold was 13456 um2 and C_base 6724 um2.
+     - serious
+     - C_hold is four adjacent 58 x 58 um units and C_base two.
+     - DRC of the det_core configuration (run C)
+   * - E6
+     - A dead temperature-tracking LNA bias would pass every row, because stage 4 is biased from the hold node.
+     - moderate
+     - The stage_startup bench reads stage 2's collector current in boosted and LNA mode after a supply ramp and
+       after a mode change, at -20 and 85 C.
+     - stage_startup rows (own)
+   * - E7
+     - The wire loads on b1, c1, b4 and c4 model routing outside det_core, and dropping them would cost 4.3 dB of
+       detector current.
+     - moderate
+     - They stay. det_core had no estimated loads inside it, so the extraction adds to the schematic's loads.
+     - lna, decode (run C)
