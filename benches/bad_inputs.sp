@@ -4,7 +4,6 @@ bugwake bad inputs: iref missing, itest without test_en, rst_n low in every mode
 .include benches/pins.sp
 
 .param rx_mode=1 iref_amps=4u t_reset=1.5u itest_amps=0
-.param mode_hi={floor(rx_mode/2)} mode_lo={rx_mode-2*floor(rx_mode/2)}
 .param t_hold=25u
 
 * DEVICE UNDER TEST
@@ -13,16 +12,7 @@ xrig vdd vss iref dout atest rfout rst_n bench_rig iref_amps={iref_amps} t_reset
 rsource rfin 0 50
 
 * CONTROLS
-vmode1 mode1_src 0 {mode_hi*vdd}
-vmode0 mode0_src 0 {mode_lo*vdd}
-vtest test_src 0 0
-vatest atest_sel_src 0 0
-vhold hold_src 0 pwl(0 0 {t_hold} 0 {t_hold+100p} {vdd})
-xmode1 mode1_src mode1 pin_drive
-xmode0 mode0_src mode0 pin_drive
-xtest test_src test_en pin_drive
-xatest atest_sel_src atest_sel pin_drive
-xhold hold_src hold pin_drive
+xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode={rx_mode} t_hold={t_hold}
 
 * ITEST WITHOUT TEST_EN
 * 1 uA pulses of 1 us from 1 us after hold, while test_en stays low.
@@ -31,7 +21,7 @@ citest itest 0 1p
 
 .options method=gear reltol=1e-4
 .control
-save v(dout) v(xdut.vdet1) i(v.xrig.vsupply)
+save v(dout) v(xdut.xanalog.vdet1) i(v.xrig.vsupply)
 
 * IREF MISSING
 alterparam iref_amps=0
@@ -45,8 +35,8 @@ alterparam iref_amps=4u
 alterparam itest_amps=1u
 reset
 tran 1n 30u 0 50n uic
-meas tran vdet_quiet avg v(xdut.vdet1) from=25.5u to=26u
-meas tran vdet_driven avg v(xdut.vdet1) from=26.5u to=27u
+meas tran vdet_quiet avg v(xdut.xanalog.vdet1) from=25.5u to=26u
+meas tran vdet_driven avg v(xdut.xanalog.vdet1) from=26.5u to=27u
 let shift_mv = (vdet_driven - vdet_quiet) * 1e3
 echo "itest_without_test_en_vdet_shift_mv = $&shift_mv"
 meas tran dout_max max v(dout) from=25u to=30u

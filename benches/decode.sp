@@ -4,7 +4,6 @@ bugwake decode: pattern 1011 at 1 Mb/s at the detector current change of a carri
 .include benches/pins.sp
 
 .param rx_mode=1 pin_dbm=-30
-.param mode_hi={floor(rx_mode/2)} mode_lo={rx_mode-2*floor(rx_mode/2)}
 .param t_hold=25u t_burst={t_hold+1u} t_pattern={t_hold+1u} bit=1u
 .param pedestal=0.5u step=0 test=0
 .param carrier=24.125e9 rf_on=1 amp_rf={rf_on*sqrt(8*50*1e-3*10**(pin_dbm/10))}
@@ -19,16 +18,7 @@ xdut rfin rfout dout mode1 mode0 test_en atest_sel hold rst_n iref itest atest v
 xrig vdd vss iref dout atest rfout rst_n bench_rig
 
 * CONTROLS
-vmode1 mode1_src 0 {mode_hi*vdd}
-vmode0 mode0_src 0 {mode_lo*vdd}
-vtest test_src 0 {test*vdd}
-vatest atest_sel_src 0 0
-vhold hold_src 0 pwl(0 0 {t_hold} 0 {t_hold+100p} {vdd})
-xmode1 mode1_src mode1 pin_drive
-xmode0 mode0_src mode0 pin_drive
-xtest test_src test_en pin_drive
-xatest atest_sel_src atest_sel pin_drive
-xhold hold_src hold pin_drive
+xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode={rx_mode} test={test} t_hold={t_hold}
 
 * CARRIER BURST FROM 50 OHM
 * 30 ns at pin_dbm with 1 ns envelope edges. The source is ideal behind its 50 ohm, so amp_rf is the open-circuit
@@ -47,7 +37,7 @@ citest itest 0 1p
 
 .options method=gear reltol=1e-4
 .control
-save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic] v(dout)
+save @q.xdut.xanalog.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xanalog.xrf.xstage4.xqdet.qnpn13g2[ic] v(dout)
 set wr_vecnames
 set wr_singlescale
 
@@ -55,9 +45,9 @@ set wr_singlescale
 let t_stop = t_burst + 31n
 tran 1n $&t_stop 0 50n uic
 if rx_mode = 1
-  let ic = @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]
+  let ic = @q.xdut.xanalog.xrf.xstage1.xqdet.qnpn13g2[ic]
 else
-  let ic = @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]
+  let ic = @q.xdut.xanalog.xrf.xstage4.xqdet.qnpn13g2[ic]
 end
 let t_before = t_burst - 500n
 let t_last = t_burst + 20n

@@ -16,17 +16,8 @@ citest itest 0 1p
 rsource rfin 0 50
 
 * CONTROLS
-vmode1 mode1_src 0 pwl(0 0 {t_change} 0 {t_change+100p} {vdd})
-vmode0 mode0_src 0 pwl(0 {vdd} {t_change} {vdd} {t_change+100p} 0)
-vtest test_src 0 0
-vatest atest_sel_src 0 0
-vhold hold_src 0 pwl(0 0 {t_hold_lp} 0 {t_hold_lp+100p} {vdd} {t_track_boost} {vdd} {t_track_boost+100p} 0
-+ {t_hold_boost} 0 {t_hold_boost+100p} {vdd})
-xmode1 mode1_src mode1 pin_drive
-xmode0 mode0_src mode0 pin_drive
-xtest test_src test_en pin_drive
-xatest atest_sel_src atest_sel pin_drive
-xhold hold_src hold pin_drive
+xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode=1 next_mode=2 t_change={t_change}
++ t_hold={t_hold_lp} t_track={t_track_boost} t_rehold={t_hold_boost}
 
 .options method=gear reltol=1e-4
 .control

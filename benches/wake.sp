@@ -18,16 +18,7 @@ iitest vdd itest 0
 citest itest 0 1p
 
 * CONTROLS: LOW-POWER MODE
-vmode1 mode1_src 0 0
-vmode0 mode0_src 0 {vdd}
-vtest test_src 0 0
-vatest atest_sel_src 0 0
-vhold hold_src 0 pwl(0 0 {t_hold} 0 {t_hold+100p} {vdd})
-xmode1 mode1_src mode1 pin_drive
-xmode0 mode0_src mode0 pin_drive
-xtest test_src test_en pin_drive
-xatest atest_sel_src atest_sel pin_drive
-xhold hold_src hold pin_drive
+xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode=1 t_hold={t_hold}
 
 * CARRIER BURST FROM 50 OHM
 venvelope envelope 0 pwl(0 0 {t_burst} 0 {t_burst+1n} 1 {t_burst+burst} 1 {t_burst+burst+1n} 0)
@@ -38,7 +29,7 @@ rsource rf_src rfin 50
 * 300 ns burst needs. No figure of this bench is compared with the model.
 .options reltol=1e-4 trtol=5
 .control
-save v(dout) v(xdut.vdet1) v(xdut.vbbp) v(xdut.vbbn)
+save v(dout) v(xdut.xanalog.vdet1) v(xdut.xanalog.vbbp) v(xdut.xanalog.vbbn)
 set wr_vecnames
 set wr_singlescale
 let t_end = t_burst + burst
@@ -48,7 +39,7 @@ let in_burst = (time ge t_burst + 1n) * (time le t_end)
 let points_per_cycle = mean(in_burst) * length(in_burst) / ((burst - 1n) * carrier)
 echo "points_per_cycle = $&points_per_cycle"
 wrdata wake_dout.txt v(dout)
-wrdata wake_plot.txt v(xdut.vdet1) v(xdut.vbbp) v(xdut.vbbn) v(dout)
+wrdata wake_plot.txt v(xdut.xanalog.vdet1) v(xdut.xanalog.vbbp) v(xdut.xanalog.vbbn) v(dout)
 echo "t_hold $&t_hold" > wake_times.txt
 echo "t_burst $&t_burst" >> wake_times.txt
 echo "t_burst_end $&t_end" >> wake_times.txt

@@ -1,8 +1,5 @@
-.subckt wurx_top rfin rfout dout mode1 mode0 test_en atest_sel hold rst_n iref itest atest vdd vss
-
-* CONTROL
-xctrl mode1 mode0 test_en atest_sel hold rst_n det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel
-+ en_bias en_lna vdd vss wurx_ctrl
+.subckt wurx_analog rfin rfout dout iref itest atest det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten
++ asel en_bias en_lna vdd vss
 
 * BIAS
 xbias iref en_bias en_lna vbn vbp vb_lna vdd vss bias_gen
@@ -36,4 +33,11 @@ xw_vbbn vbbn vss cparasitic c=10f
 xw_vbn vbn vss cparasitic c=60f
 xw_vbp vbp vss cparasitic c=60f
 xw_vb_lna vb_lna vss cparasitic c=60f
+.ends wurx_analog
+
+.subckt wurx_top rfin rfout dout mode1 mode0 test_en atest_sel hold rst_n iref itest atest vdd vss
+xctrl mode1 mode0 test_en atest_sel hold rst_n det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel
++ en_bias en_lna vdd vss wurx_ctrl
+xanalog rfin rfout dout iref itest atest det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel en_bias
++ en_lna vdd vss wurx_analog
 .ends wurx_top
