@@ -19,7 +19,7 @@ xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode={rx_mode} t_hold={
 iitest vdd itest pulse(0 {itest_amps} {t_hold+1u} 1n 1n 1u 2u)
 citest itest 0 1p
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 trtol=1
 .control
 save v(dout) v(xdut.xanalog.vdet1) i(v.xrig.vsupply)
 

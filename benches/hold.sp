@@ -69,7 +69,7 @@ iitest_word vdd itest pwl(0 0 {t_hold} 0 {t_hold+1n} {step})
 iitest_zero itest vdd pulse(0 {step} {t_hold+bit} 1n 1n {bit-1n} {4*bit})
 citest itest 0 1p
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 trtol=1
 .control
 if rx_mode = 1
   save @q.xstage1.xqdet.qnpn13g2[ic] v(vint) v(vhold1)

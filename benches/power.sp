@@ -19,7 +19,7 @@ rsource rfin 0 50
 xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode=1 next_mode=2 t_change={t_change}
 + t_hold={t_hold_lp} t_track={t_track_boost} t_rehold={t_hold_boost}
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 trtol=1
 .control
 save i(v.xrig.vsupply)
 tran 1n 60u 0 50n uic

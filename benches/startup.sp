@@ -16,6 +16,8 @@ rsource rfin 0 50
 * CONTROLS: TRACKING FROM POWER-UP
 xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode={rx_mode} t_hold=1
 
+* The trapezoidal rule at reltol 1e-3 stalls npn13G2's self-heating in the boosted ramp at ss_cold, so this run
+* keeps Gear at reltol 1e-4.
 .options method=gear reltol=1e-4
 .control
 save @q.xdut.xanalog.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xanalog.xrf.xstage4.xqdet.qnpn13g2[ic]

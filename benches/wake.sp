@@ -25,9 +25,9 @@ venvelope envelope 0 pwl(0 0 {t_burst} 0 {t_burst+1n} 1 {t_burst+burst} 1 {t_bur
 brf rf_src 0 v={amp_rf}*v(envelope)*sin(2*pi*carrier*time)
 rsource rf_src rfin 50
 
-* Trapezoidal with trtol=5 keeps about 22 points a carrier cycle and costs a quarter less than Gear, which this
-* 300 ns burst needs. No figure of this bench is compared with the model.
-.options reltol=1e-4 trtol=5
+* No figure of this bench is compared with the model, and its 300 ns burst is the longest run of CI, so the carrier
+* runs at about 18 points a cycle, coarser than decode's.
+.options method=trap reltol=1e-3 trtol=1
 .control
 save v(dout) v(xdut.xanalog.vdet1) v(xdut.xanalog.vbbp) v(xdut.xanalog.vbbn)
 set wr_vecnames
