@@ -49,7 +49,7 @@ set wr_singlescale
 * RUN 1: CARRIER BURST, TEST MODE OFF
 if burst_run = 1
   option method=trap reltol=1e-3 trtol=0.3
-  let t_stop = t_burst + 31n
+  let t_stop = t_burst + 30.1n
   tran 1n $&t_stop 0 50n uic
   if rx_mode = 1
     let ic = @q.xdut.xanalog.xrf.xstage1.xqdet.qnpn13g2[ic]
@@ -81,7 +81,7 @@ if cold = 0
 end
 save v(dout)
 let t_stop = t_pattern + 6.5u
-tran 1n $&t_stop 0 20n uic
+tran 1n $&t_stop 0 50n uic
 wrdata decode_dout.txt v(dout)
 echo "t_hold $&t_hold" > decode_times.txt
 echo "t_pattern $&t_pattern" >> decode_times.txt

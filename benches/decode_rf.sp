@@ -12,7 +12,7 @@ bugwake decode, RF path: detector current change of a carrier burst with the blo
 
 * ANALOG LEVEL
 * The control nets are driven as wurx_ctrl gives them in rx_mode, because the logic does not load the RF path
-* and costs half of every whole-circuit step.
+* and takes about half of every whole-circuit step.
 xdut rfin rfout dout iref itest atest det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel en_bias en_lna
 + vdd vss wurx_analog
 xrig vdd vss iref dout atest rfout rst_n bench_rig
@@ -26,10 +26,12 @@ venvelope envelope 0 pwl(0 0 {t_burst} 0 {t_burst+1n} 1 {t_burst+30n} 1 {t_burst
 brf rf_src 0 v={amp_rf}*v(envelope)*sin(2*pi*carrier*time)
 rsource rf_src rfin 50
 
+* trtol 0.3 gives about 28 points a cycle at -30 dBm in low-power mode, where the change moves by less than 0.2 dB
+* when the step is halved (make convergence). trtol 1 gave 18 points and moved it by 0.35 dB.
 .options method=trap reltol=1e-3 trtol=0.3
 .control
 save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]
-let t_stop = t_burst + 31n
+let t_stop = t_burst + 30.1n
 tran 1n $&t_stop 0 50n uic
 if rx_mode = 1
   let ic = @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]

@@ -73,7 +73,7 @@ alterparam t_burst=4n
 reset
 option method=trap reltol=1e-3 trtol=1
 save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]
-let t_stop = 4n + burst + 1n
+let t_stop = 4n + burst + 0.1n
 let max_step = 1 / (bound_points * carrier)
 tran 1n $&t_stop 0 $&max_step
 let ic = @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic]
