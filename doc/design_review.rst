@@ -146,7 +146,7 @@ in this table yet. Run C is the final CI run of this round (README), and the cro
      - moderate
      - A delta-V_BE core sets the beta helper's target, so the stage current rises with absolute temperature (1.75,
        2.03 and 2.35 mA at -20, 27 and 85 C at tt). The gain at ss, 85 C, 1.08 V is 18.1 dB.
-     - lna_gain_temp (own row), stage_startup rows (own), biasgen_startup (own row)
+     - lna_gain_temp, lna_bias_startup_boost, lna_bias_startup_lna and biasgen_startup (own rows)
    * - D5
      - The detector current settled at 22.3 to 23.9 uA against 20 uA, because every weak-inversion vbn copy ran
        13% high by DIBL.
@@ -193,7 +193,7 @@ in this table yet. Run C is the final CI run of this round (README), and the cro
      - moderate
      - The stage_startup bench reads stage 2's collector current in boosted and LNA mode after a supply ramp and
        after a mode change, at -20 and 85 C.
-     - stage_startup rows (own)
+     - lna_bias_startup_boost and lna_bias_startup_lna (own rows)
    * - E7
      - The wire loads on b1, c1, b4 and c4 model routing outside det_core, and dropping them would cost 4.3 dB of
        detector current.
