@@ -22,10 +22,11 @@ Detector stage and LNA
   `save all` before each S-parameter run.
 - **pi in a subcircuit expression.** `pi` is not defined inside the coil's parameter expressions, so coil.sp writes
   the number.
-- **Detector current 13% high.** I_c0 settles at 22.4 to 22.6 uA instead of 20 uA (startup and decode benches, tt).
-  The vbn unit runs in weak inversion at V_GS of about 0.33 V, and the replica sink's drain sits near 0.65 V, so DIBL
-  adds 13% to every vbn copy. Not fixed in this cut. A reference whose drain sits where the copies' drains sit, or a
-  longer unit in strong inversion, is the fix for the next round.
+- **Detector current 13% high.** I_c0 settled at 22.3 to 23.9 uA instead of 20 uA in the first cut (startup bench
+  at the three corners). The vbn unit runs in weak inversion at a V_GS of about 0.33 V, while the replica sink's
+  drain sits near vdd - 0.55 V behind its switch, so DIBL added 13% to every vbn copy. Three of the four reference
+  units now sit under a cascode like the replica switch, which puts their drains where the copies' drains are, and
+  I_c0 is 20.0 to 20.6 uA at the three corners (startup bench, commit 6f59b53).
 
 Bias generator, loop and test path
 ----------------------------------
@@ -44,6 +45,27 @@ Bias generator, loop and test path
   l=16u, so the input offset moves from -10 mV at 0.15 V to +8 mV at 0.45 V. Long sinks and degeneration to 3 uS
   keep it there. Not fixed further in this cut.
 - **Guard buffer margin.** The Miller zero resistor was too small and left 43 to 50 deg. 52 kOhm gives 68 to 83 deg.
+- **LNA gain falling with temperature.** The stages ran at a constant 2 mA, so g_m = I_c/V_T fell as 1/T and the
+  LNA gain went from 27.8 dB at -20 C to 21.1 dB at 85 C at tt. A delta-V_BE core (Nx=1 against Nx=8 over 28.7 kOhm)
+  now sets the beta helper's target, and the stage current is 1.75, 2.03 and 2.35 mA at -20, 27 and 85 C (biasgen
+  bench, tt). The gain moves by 2.3 dB over temperature instead of 6.7 dB.
+- **PTAT start-up sensed by voltage.** The first start-up circuit sensed the core's base node with an NMOS that
+  turned on at 0.31 V, so the core could rest there, dead. It now senses the core's current with a PMOS copy
+  against a weak vbn sink, and a 0.3u/4u PMOS kicks the bases while that copy is empty. A 1u/1u kick broke the
+  operating point at -20 C.
+- **Beta helper starved at 85 C.** At ss, 85 C with wcs HBTs the four stage bases took all 40 uA of the helper's
+  load, so xmdrive was cut off and the loop gain was near 0 dB. The load is now 80 uA.
+- **Beta helper margin at ff, -20 C, 1.32 V.** It had 34 deg. A 2 kOhm rppd in series with the 4 pF compensation
+  capacitor adds a zero near 20 MHz, which gives 79.8 deg there and at least 89 deg elsewhere (biasgen bench).
+- **npn sink on the error node.** An Nx=9 npn sink raised the helper's DC gain by about 15 dB, and the operating
+  point then failed at scattered temperatures (15 of 115 points of one sweep). An NMOS mirror fixed it.
+- **iref pulled above vdd at power-up.** The first reference cascode let xmref_split's gate follow iref through its
+  gate capacitance while the cascode was off. iref rose to 1.8 V and stage 4's npn stalled at ss_cold. An off-state
+  pull-down on ref_drain and a 200 kOhm, 0.5 pF low-pass on the split gate fixed it. The low-pass also took the
+  reference loop from 27 to at least 107 deg, because a direct gate connection closed a positive loop through the
+  cascode. The reference now holds the iref pin 0.16 to 0.22 V below vdd, which stands in the pending list.
+- **rhigh in the vbn filter.** A 200 kOhm rhigh for xrvbn broke the lna bench's operating point at tt. It is a
+  100 kOhm rppd.
 - **Test buffer read a floating baseband node.** The atest bench held bb_amp in hold, so its operating point left
   the baseband output wherever leakage put it, 0.85 V at ss, 85 C, 1.08 V, against a pre-charge level of 0.56 V
   there. The input pair then had 14 mV of V_DS and the buffer's loop gain fell to 19.7 dB (atest bench at that
@@ -70,6 +92,21 @@ Baseband and slicer
   and a scratch copy of the decode run at ss_cold then decoded 1011.
 - **Gain spread.** The chain gain is mostly g_m times rload and runs from 31.8 dB (ff_hot) to 37.1 dB (ss_cold)
   (bbamp bench). Not fixed in this cut.
+
+Drawn core
+----------
+
+- **vdet shorted to vdd.** LVS reported the ports vdet and vdd shorted. The 1 um source and drain straps of the wide
+  supply switch reached down onto the PMOS row's well-tie bar. Each row's tie bar now runs 2 um below the lowest
+  strap of its devices.
+- **pSD.b at the guard-ring corners.** The ptap1 bars of the ring around the hold node were 0.3 um apart, which left
+  their pSD 0.24 um apart against 0.31 um. They are now 0.4 um apart and joined on Metal1.
+- **M2.b at the detector's base.** The base stub landed 0.2 um from the substrate-tie stub of its row. The npn moved
+  2 um to the right.
+- **Gain lost to extraction.** The extracted core gives 23.0 dB of LNA gain at tt against 24.8 dB on the schematic,
+  (det_core configuration, commit 3b2e2e6). The extraction adds 883 fF of wiring capacitance, 622 fF of it on vss
+  under the capacitor plates, 53 fF on vdet and 4.5 fF on the base. Which part costs the gain was not traced. The
+  worst corner keeps 21.3 dB, so no change was made.
 
 Control logic
 -------------
@@ -135,12 +172,15 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **Detector current 13% high**, as noted under the detector stage. It stands in the pending list.
-- **Interstage stability.** Only the two-port stability factor of the chain is checked in boosted mode. Stability at
-  each interstage node is not checked yet, and stands in the pending list.
+- **Crossings.** loop_startup misses at ff, 1.32 V, 85 C with wcs passives (20.6 us), and the boosted startup run at
+  ss, 1.08 V, -20 C with bcs passives stops at the supply ramp (`doc/crossings.rst`). Both stand in the pending list.
+- **iref headroom.** The vbn reference holds the iref pin 0.16 to 0.22 V below vdd. It stands in the pending list.
 
 Closed findings
 ---------------
+
+- **Detector current 13% high** and **interstage stability**, the open findings of the first cut, are closed. The
+  first is mended in the bias generator, and the second is the own row interstage_stability_boost.
 
 - **atest reading of the baseband at ss_cold.** Before the pre-charge fix the atest reading of the baseband output
   did not move with a 50 nA injected step at ss_cold (responsivity bench, transimpedance printed as -8.9 kOhm). The
