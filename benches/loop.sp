@@ -55,7 +55,9 @@ xw_vbbn vbbn vss cparasitic c=10f
 vprobe vint vint_ota dc 0 ac 1
 iprobe 0 vint dc 0 ac 0
 
-.options method=gear reltol=1e-4
+* The extracted core's operating point at ss_cold in boosted mode failed every gmin and source step. A 1 TOhm
+* shunt on every node lets it converge, and moves the margin by 0.15 deg against the schematic core.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vint) i(vprobe)
 
