@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 WAKE_RUN := build/signoff/bugwake.sim.wake/spec/wake/tt
 
-.PHONY: all deps logic test bench wake signoff ci clean
+.PHONY: all deps logic test bench wake convergence signoff ci clean
 
 all: deps logic
 
@@ -35,6 +35,10 @@ bench: all
 wake: all
 	signoff sim $(CONFIG) wake --corner tt
 	$(PYTHON) doc/plot_wake.py $(WAKE_RUN)/wake_plot.txt build/wake.png
+
+# CARRIER FIGURES AGAINST HALF THEIR STEP, AT TT
+convergence: all
+	$(PYTHON) benches/convergence.py build/convergence.md
 
 # SIGN-OFF
 signoff: all
