@@ -11,7 +11,7 @@ LIMIT_DB = 0.2
 # Each carrier setting as rel_tol, tr_tol and bound_points of the convergence deck, with its points.
 SETTINGS = {
     "decode": ((1e-3, 0.3, 0), "trapezoidal, reltol 1e-3, trtol 0.3"),
-    "responsivity": ((1e-3, 1, 40), "trapezoidal, reltol 1e-3, step at most 1/40 cycle"),
+    "responsivity": ((1e-3, 1, 32), "trapezoidal, reltol 1e-3, step at most 1/32 cycle"),
 }
 POINTS = [("decode", 1, -30), ("decode", 2, -30), ("decode", 2, -15), ("responsivity", 1, -30)]
 FIGURES = ("points_per_cycle", "dic_ua", "points_per_cycle_half", "dic_half_ua", "change_db")

@@ -7,7 +7,7 @@ bugwake responsivity: low-power detector responsivity from the carrier and from 
 * injected step gives the baseband transimpedance that turns an atest reading into detector current.
 .param pin_dbm=-30 burst=30n t_hold=25u
 .param t_burst={t_hold+1u} t_read={t_hold+1u} t_step={t_hold+2u}
-.param test=0 pedestal=0.5u step=50n bound_points=40
+.param test=0 pedestal=0.5u step=50n bound_points=32
 .param carrier=24.125e9 rf_on=1 amp_rf={rf_on*sqrt(8*50*1e-3*10**(pin_dbm/10))}
 .csparam pin_dbm=pin_dbm
 .csparam t_read=t_read
