@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 WAKE_RUN := build/signoff/bugwake.sim.wake/spec/wake/tt
 
-.PHONY: all deps logic layout layout-png test bench wake crossings signoff ci clean
+.PHONY: all deps logic layout layout-png test bench wake crossings convergence signoff ci clean
 
 all: deps logic layout
 
@@ -49,6 +49,10 @@ wake: all
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 crossings: all
 	$(PYTHON) benches/crossings.py build/crossings.md
+
+# CARRIER FIGURES AGAINST HALF THEIR STEP, AT TT, OUTSIDE CI
+convergence: all
+	$(PYTHON) benches/convergence.py build/convergence.md
 
 # SIGN-OFF
 # Every configuration in signoff/, the drawn core first because it is short.

@@ -19,18 +19,21 @@ xmmux_rep1 sense_rep sel4_on vrep1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.3
 xmmux_rep4 sense_rep sel4_b vrep4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OTA INPUT PAIR
-xmtail tail_src vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
+xmtail1 tail_src vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA in two units, slews the hold node
+xmtail2 tail_src vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtail_en tail wake_on tail_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmin_det fold_det sense_det src_det vss sg13_lv_nmos w=8u l=1u ng=2 as=1.6p ad=1.6p ps=12u pd=9.6u ; 0.5 uA, weak inversion
+xmin_det fold_det sense_det src_det vss sg13_lv_nmos w=8u l=1u ng=2 as=1.6p ad=1.6p ps=12u pd=9.6u ; 1 uA, weak inversion
 xmin_rep fold_rep sense_rep src_rep vss sg13_lv_nmos w=8u l=1u ng=2 as=1.6p ad=1.6p ps=12u pd=9.6u ; matches xmin_det
-xrdeg_det src_det tail vss rhigh w=0.5u l=70u b=0 ; 210 kOhm, g_m 3 uS from 15 uS
+xrdeg_det src_det tail vss rhigh w=0.5u l=70u b=0 ; 210 kOhm, g_m 4 uS from 30 uS
 xrdeg_rep src_rep tail vss rhigh w=0.5u l=70u b=0
 
 * OTA FOLD
 * Folded, because the inputs sit only 0.3 V under vdd and a PMOS diode load would leave the pair no V_DS.
-xmfold_det fold_det vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
-xmfold_rep fold_rep vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcas_det mirror fold_cas fold_det vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 uA
+xmfold_det1 fold_det vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA in two units
+xmfold_det2 fold_det vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfold_rep1 fold_rep vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfold_rep2 fold_rep vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcas_det mirror fold_cas fold_det vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA
 xmcas_rep vint fold_cas fold_rep vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcas_bias fold_cas fold_cas vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; V_SG about 0.75 V
 xmcas_sink cas_src vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
@@ -38,7 +41,7 @@ xmcas_en fold_cas wake_on cas_src vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34
 
 * OTA OUTPUT
 * vdet above vrep leaves more of the xmfold_rep current for vint than xmsink takes, so vint rises.
-xmmirror mirror mirror vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 uA, long for output resistance
+xmmirror mirror mirror vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA, long for output resistance
 xmsink vint mirror vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion down to 0.1 V
 
 * HOLD GUARD

@@ -124,18 +124,17 @@ is the worst of the row's values at that crossing.
      - 14.3
      - 14.6
      - 10.0 in low-power mode, boosted mode did not run
-     - **20.6, missed**
+     - 20.6 before the fix below, 17.3 after
 
 Failures
 --------
 
 - **loop_startup at ff_passives_wcs, 20.6 us.** The lock time grew from 15.3 to 18.7 us at ff_hot when the vbn copies
-  came down to their design currents, because the OTA's 1 uA tail sets how fast the hold node slews. With wcs
-  resistors the loop needs 20.6 us. A copy with two tail units and two units in each fold source locked in 17.3 us at
-  this crossing and 12.9 us at ff_hot, with a loop phase margin of at least 59.7 deg at tt, ss_cold, ff_hot and the
-  two process crossings. That change has not run through the other rows yet, so it is not in the circuit, and the case
-  stands in the pending list. No row of the sign-off run can hold it, because the passives corner is not a parameter
-  that `at` can set.
+  came down to their design currents, because the OTA's 1 uA tail sets how fast the hold node slews, and with wcs
+  resistors the loop needed 20.6 us. The OTA now has two tail units and two units in each fold source. It then locked
+  in 17.3 us at this crossing and 12.9 us at ff_hot, with a loop phase margin of at least 59.7 deg at tt, ss_cold,
+  ff_hot and the two process crossings. No row of the sign-off run can hold this case, because the passives corner
+  is not a parameter that `at` can set, so loop_startup at ff_hot carries it.
 - **startup at ss_passives_bcs in boosted mode did not run.** ngspice stopped with "timestep too small" at 0.45 us of
   the supply ramp, at the npn of stage 4. Its self-heating model stalls near zero current when cold, which is a
   known trap of npn13G2 in ngspice. The low-power run at the same crossing locked in 10.0 us. The case stands in

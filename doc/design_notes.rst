@@ -66,6 +66,13 @@ Bias generator, loop and test path
   cascode. The reference now holds the iref pin 0.16 to 0.22 V below vdd, which stands in the pending list.
 - **rhigh in the vbn filter.** A 200 kOhm rhigh for xrvbn broke the lna bench's operating point at tt. It is a
   100 kOhm rppd.
+- **Loop lock slowed by the bias fix.** With the vbn copies at their design currents the OTA's tail came down from
+  1.17 to 1.02 uA at ff_hot, and the lock time rose from 15.3 to 18.7 us there and to 20.6 us at ff with wcs passives
+  (startup bench). The tail slews the hold node, so it now has two units (2 uA), with two units in each fold source.
+  The lock time is 12.9 us at ff_hot and 17.3 us at that crossing, and the loop keeps at least 59.7 deg (loop bench).
+- **Loop bench operating point on the extracted core.** At ss_cold in boosted mode every gmin and source step failed
+  on the extracted core, though the schematic converged. The loop bench now sets a 1 TOhm shunt on every node
+  (rshunt), which moved the margin by 0.15 deg against the schematic.
 - **Test buffer read a floating baseband node.** The atest bench held bb_amp in hold, so its operating point left
   the baseband output wherever leakage put it, 0.85 V at ss, 85 C, 1.08 V, against a pre-charge level of 0.56 V
   there. The input pair then had 14 mV of V_DS and the buffer's loop gain fell to 19.7 dB (atest bench at that
@@ -172,8 +179,10 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **Crossings.** loop_startup misses at ff, 1.32 V, 85 C with wcs passives (20.6 us), and the boosted startup run at
-  ss, 1.08 V, -20 C with bcs passives stops at the supply ramp (`doc/crossings.rst`). Both stand in the pending list.
+- **Crossings.** The boosted startup run at ss, 1.08 V, -20 C with bcs passives stops at the supply ramp
+  (`doc/crossings.rst`). It stands in the pending list.
+- **CI time.** The whole sign-off run is over its CPU budget, and the wake run and decode's boosted -15 dBm runs are
+  over their time per run. It stands in the pending list.
 - **iref headroom.** The vbn reference holds the iref pin 0.16 to 0.22 V below vdd. It stands in the pending list.
 
 Closed findings
