@@ -12,10 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CARRIER_FIGURES = ("ic_idle_ua", "dic_ua", "points_per_cycle")
 
 # Lines of an ngspice log after which its results mean nothing. A failed measure is among them, because every
-# measure of these decks feeds a figure.
+# measure of these decks feeds a figure, and so are PWL times out of order, which ngspice only warns of.
 FAILURE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|"
-                     r"unable to open input file|^too (few|many) parameters for subcircuit|"
+                     r"unable to open input file|^too (few|many) parameters for subcircuit|non-increasing pwl|"
                      r"^\s*\.?meas(ure)?\s+\w+\s+\S+.*failed!|^\w+\s*=\s*failed\s*$", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 

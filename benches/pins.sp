@@ -46,8 +46,8 @@ xhold hold_src hold pin_drive
 * CONTROL NETS AS WURX_CTRL GIVES THEM
 * Block benches drive the analog level directly in rx_mode 1 or 2. High levels follow the supply ramp from
 * start*vdd. trk falls at t_hold, and asel reads the held bias until t_read and the baseband output after it,
-* which the latched atest_sel pin could not do during hold. Both times must lie after t_ramp, or the PWL
-* sources fail to parse.
+* which the latched atest_sel pin could not do during hold. Both times must lie after t_ramp, because ngspice
+* only warns of PWL times out of order and runs on with a wrong waveform.
 .subckt control_nets det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel en_bias en_lna
 + rx_mode=1 test=0 atest=0 t_hold=25u t_read=1 start=0 t_ramp=1u
 .param hi={floor(rx_mode/2)} lo={rx_mode-2*floor(rx_mode/2)}

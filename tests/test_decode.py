@@ -158,6 +158,7 @@ def test_log_gives_the_last_value():
     "meas tran ic_idle avg ic from=1e-6 to=2e-6 failed!\ndic_ua = 4.2\n",
     "ic_idle = failed\ndic_ua = 4.2\n",
     "dic_ua = 4.2\nsimulation(s) aborted\n",
+    "Warning : voltage source xnets.vtrk has non-increasing PWL time points.\ndic_ua = 4.2\n",
     "dic_ua = nope\n",
     "points_per_cycle = 17.5\n",
 ])
