@@ -27,7 +27,9 @@ brf rf_src 0 v={amp_rf}*v(envelope)*sin(2*pi*carrier*time)
 rsource rf_src rfin 50
 
 * trtol 0.3 gives about 28 points a cycle at -30 dBm in low-power mode, where the change moves by less than 0.2 dB
-* when the step is halved (make convergence). trtol 1 gave 18 points and moved it by 0.35 dB.
+* when the step is halved (make convergence). trtol 1 gave 18 points and moved it by 0.35 dB. At -15 dBm in
+* boosted mode the change (67 uA at tt) exceeds vdd/R_sh - I_c0, so vdet is still falling through the window,
+* and it rises by 0.2 dB when the step is halved. The injected step there errs low.
 .options method=trap reltol=1e-3 trtol=0.3
 .control
 save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]
