@@ -7,11 +7,19 @@ cpin pin 0 0.5p
 
 * SUPPLY, REFERENCE CURRENT AND PIN LOADS
 * vdd ramps from zero, so every run starts from a real power-up. Decks start such runs with uic, because the
-* operating point at zero supply stalls the self-heating of npn13G2 when cold. With start=1 the supply stands at
+* operating point at zero supply stalls the self-heating of npn13G2 when cold. The ramp is one straight line drawn
+* as 20 segments, because ngspice cuts its step at each corner: one long step while the supply passed 0.3 to 0.5 V
+* met a NaN in stage 4's self-heating at tt and ss_cold, -20 C. With start=1 the supply stands at
 * vdd from the start, for runs from an operating point. iref comes from the same supply and so counts in its
 * current. dout drives one standard-cell input, atest the 10 pF of a tester, rfout the 50 ohm mixer input.
 .subckt bench_rig vdd vss iref dout atest rfout rst_n t_ramp=1u t_reset=1.5u iref_amps=4u start=0
-vsupply vdd 0 pwl(0 {start*vdd} {t_ramp} {vdd})
+.param v0={start*vdd} dv={(1-start)*vdd}
+vsupply vdd 0 pwl(0 {v0} {0.05*t_ramp} {v0+0.05*dv} {0.1*t_ramp} {v0+0.1*dv} {0.15*t_ramp} {v0+0.15*dv}
++ {0.2*t_ramp} {v0+0.2*dv} {0.25*t_ramp} {v0+0.25*dv} {0.3*t_ramp} {v0+0.3*dv} {0.35*t_ramp} {v0+0.35*dv}
++ {0.4*t_ramp} {v0+0.4*dv} {0.45*t_ramp} {v0+0.45*dv} {0.5*t_ramp} {v0+0.5*dv} {0.55*t_ramp} {v0+0.55*dv}
++ {0.6*t_ramp} {v0+0.6*dv} {0.65*t_ramp} {v0+0.65*dv} {0.7*t_ramp} {v0+0.7*dv} {0.75*t_ramp} {v0+0.75*dv}
++ {0.8*t_ramp} {v0+0.8*dv} {0.85*t_ramp} {v0+0.85*dv} {0.9*t_ramp} {v0+0.9*dv} {0.95*t_ramp} {v0+0.95*dv}
++ {t_ramp} {vdd})
 vground vss 0 0
 iiref vdd iref {iref_amps}
 ciref iref 0 1p

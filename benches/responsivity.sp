@@ -41,12 +41,14 @@ iitest vdd itest pwl(0 {test*pedestal} {t_step} {test*pedestal} {t_step+1n} {tes
 citest itest 0 1p
 
 * BIAS TABLE FIXTURE
-* A second det_core in amplifier mode, its base fed from vsweep as vbase feeds the detecting stage, gives the
-* model its held-bias to current table at this corner. Idle at 0.6 V in the transients. It takes its bias from
-* the analog level's own generator.
+* The tester's table comes from the model at this corner and never from the die, so the fixture is a nominal copy
+* of the detecting npn: mm_ok=0 leaves out the kit's 10% area mismatch, which a table drawn from a second mismatched
+* device would count twice. It sits behind its own R_b with its collector at the detecting stage's vdet1, as in
+* det_core, and idles at 0.6 V in the transients.
 vsweep sweep 0 0.6
-xfixture fixture_c fixture_b fixture_c fixture_rep fixture_int fixture_guard fixture_hold fixture_base sweep
-+ vss vdd vss xdut.vbn xdut.vbp vdd vss det_core
+xrb_fixture sweep fixture_b vss rppd w=1u l=7.46u b=0 ; R_b 2 kOhm, as in det_core
+efixture fixture_c 0 xdut.vdet1 0 1
+xqfixture fixture_c fixture_b vss vss npn13G2 Nx=2 mm_ok=0 ; the detecting device of det_core
 
 .options method=gear reltol=1e-4
 
@@ -59,9 +61,9 @@ op
 ac lin 1 $&carrier $&carrier
 let base_gain = mag(v(xdut.xrf.b1))
 echo "base_gain $&base_gain" > responsivity_values.txt
-save @q.xfixture.xqdet.qnpn13g2[ic]
+save @q.xqfixture.qnpn13g2[ic]
 dc vsweep 0.5 1.0 2m
-wrdata responsivity_bias.txt @q.xfixture.xqdet.qnpn13g2[ic]
+wrdata responsivity_bias.txt @q.xqfixture.qnpn13g2[ic]
 
 * RF SIDE, TEST MODE OFF
 * The run starts at the lock point, holds at 1 ns and carries the burst from 4 ns. A step bound holds for the

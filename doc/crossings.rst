@@ -123,7 +123,7 @@ is the worst of the row's values at that crossing.
      - loop_startup (us, at most 20)
      - 14.3
      - 14.6
-     - 10.0 in low-power mode, boosted mode did not run
+     - 10.0 (9.97 low-power, 9.96 boosted, after the ramp fix below)
      - 20.6 before the fix below, 17.3 after
 
 Failures
@@ -136,6 +136,10 @@ Failures
   ff_hot and the two process crossings. No row of the sign-off run can hold this case, because the passives corner
   is not a parameter that `at` can set, so loop_startup at ff_hot carries it.
 - **startup at ss_passives_bcs in boosted mode did not run.** ngspice stopped with "timestep too small" at 0.45 us of
-  the supply ramp, at the npn of stage 4. Its self-heating model stalls near zero current when cold, which is a
-  known trap of npn13G2 in ngspice. The low-power run at the same crossing locked in 10.0 us. The case stands in
-  the pending list as a run that cannot run.
+  the supply ramp, at the npn of stage 4, whose self-heating met a NaN while stage 4 carried well under 1 nA. The
+  same stop then showed in the sign-off run at tt and ss_cold, -20 C (stage_startup) and in one decode mismatch
+  sample. One long step of the ramp while the supply passed 0.3 to 0.5 V caused it: with 5 or 10 ns bounds, or
+  with the ramp drawn as 20 straight segments whose corners cut the step, the run goes through. The benches'
+  supply now has the 20 segments (benches/pins.sp). `signoff sim benches/crossings.toml startup --corner
+  ss_passives_bcs` then locked in 9.97 us in low-power and 9.96 us in boosted mode, and detector_current_spread
+  there was 0.060 (sigma/mean of 5 samples, at most 0.1).

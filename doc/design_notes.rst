@@ -136,8 +136,8 @@ Benches
   deck took 4.3 ms a Newton iteration (about 430 PSP devices, 170 of them in the logic's cells) and about four
   iterations an accepted carrier step, so about 20 ms a step (scratch copy of the decode deck with `rusage`, tt). A
   30 ns burst costs 7 to 25 CPU minutes depending on the swing, and the wake bench's 300 ns burst more than an hour
-  with Gear. The wake deck uses the trapezoidal rule (about 22 points a cycle, a quarter cheaper), decode has
-  `minutes = 60` and wake `minutes = 90`. CI therefore runs well past its 30 minute aim.
+  with Gear. The wake deck uses the trapezoidal rule (about 22 points a cycle, a quarter cheaper). decode then had
+  `minutes = 60` (now 30, after the CPU cut) and wake `minutes = 90`. CI therefore runs well past its 30 minute aim.
 - **Logic netlist as a netlist key.** The control logic was first listed with signoff's `netlist` key. The whole
   `signoff run` then also asked for a schematic of wurx_ctrl for every whole-circuit row that spans several corners,
   found none, and left decode and startup unmeasured (run A in the README). The generated cell netlist is now the
@@ -150,6 +150,25 @@ Benches
   uic.
 - **Bias table without its sweep.** The responsivity bench first wrote the fixture's collector current without a
   save before the DC sweep, so ngspice gave the last value at every point. The deck now saves it first.
+- **Stage 4 stalled in the supply ramp.** The CI run of commit da64c33 lost three runs to "timestep too small" at
+  stage 4's npn, 0.30 to 0.45 us into the supply ramp: stage_startup at tt and ss_cold, -20 C, and decode's
+  low-power mismatch sample 3 at tt, where ngspice reported a NaN in the npn's temperature limiting. Stage 4 then
+  carried well under 1 nA with its base floating at about 0.4 V. The ramp was one straight segment, so nothing cut
+  the step while the supply passed 0.3 to 0.5 V. Bounding the step to 5 or 10 ns got through (scratch copies of the
+  stage_startup deck at ss_cold, -20 C), but a bound holds for the whole run. The bench supply is now the same
+  line drawn as 20 segments, whose corners cut the step only in the ramp (benches/pins.sp). With it the three
+  cases ran (`signoff sim` stage_startup at tt and ss_cold, decode sample 3's deck), and so did the boosted
+  startup at the crossing ss_passives_bcs, which had stopped the same way. A 1 TOhm shunt on every node carried
+  the two tt cases through but not the ss_cold one.
+- **Bias table from a mismatched fixture.** The responsivity bench took its held-bias table from a second det_core
+  in the same deck, which drew its own sample of the kit's 10% npn area mismatch, so responsivity_lp_mismatch
+  counted the area spread twice and sample 2 read 2.11 dB against its 2 dB (CI run of commit da64c33; 1.53 dB of it
+  was the table, from a scratch copy of that sample's deck). A tester's table comes from the model at the corner,
+  not from the die, so the fixture is now a nominal npn13G2 (mm_ok=0) behind its own R_b, with its collector held
+  at vdet1 as the detecting stage's is. The old fixture's collector sat near vdd, 0.3 V higher, and gave 6 to 8%
+  more current at the same base voltage, which had hidden part of the square-law formula's shortfall at -30 dBm:
+  the error at tt went from 0.07 to 0.58 dB, and the three samples read 0.37 to 0.95 dB (`signoff sim
+  signoff/bugwake.toml responsivity --corner tt --samples 3`).
 
 Bad inputs
 ----------

@@ -132,7 +132,8 @@ in this table yet. Run C is the final CI run of this round (README), and the cro
      - serious
      - decode's corner runs measure the burst on the analog level without the logic and inject the pattern into
        the whole circuit. Benches whose figures no model is compared with run the trapezoidal rule, and halving the
-       step moves the carrier figure by less than 0.2 dB in each mode (`make convergence`).
+       step moves the carrier figure by about 0.2 dB or less in each mode (`make convergence`). The extracted
+       core made every step dearer, so the budget is still missed and stands in the pending list (ci-cpu).
      - CPU table of the README (run C)
    * - D2
      - The beta helper of bias_gen had 34 deg of phase margin at ff, -20 C, 1.32 V.
@@ -181,7 +182,8 @@ in this table yet. Run C is the final CI run of this round (README), and the cro
      - The plan's CPU budget did not close, and wake's 300 ns burst cannot run in 20 minutes.
      - serious
      - At most 200 CPU-minutes with the planted faults, every run within 20 minutes except wake, which may take 45.
-       wake keeps its 300 ns burst, so it sets CI's wall time above the 30-minute aim.
+       wake keeps its 300 ns burst, so it sets CI's wall time above the 30-minute aim. wake and decode's boosted
+       -15 dBm runs still take longer than their time per run, which stands in the pending list (ci-cpu).
      - CPU table of the README (run C)
    * - E4
      - One MIM device may not exceed 5625 um2, and C_hold was 13456 um2 and C_base 6724 um2.
