@@ -26,8 +26,10 @@ brf rf_src 0 v={amp_rf}*v(envelope)*sin(2*pi*carrier*time)
 rsource rf_src rfin 50
 
 * No figure of this bench is compared with the model, and its 300 ns burst is the longest run of CI, so the carrier
-* runs at about 18 points a cycle, coarser than decode's.
-.options method=trap reltol=1e-3 trtol=1
+* runs at about 11 points a cycle, coarser than decode's. On a 20 ns burst of this deck at tt, trtol 3 gave a
+* detector current change 0.45 dB above trtol 1 (18 points a cycle) for 32% less CPU; trtol 1 took 49 minutes for
+* the 300 ns burst, past the 45 that this run may take.
+.options method=trap reltol=1e-3 trtol=3
 .control
 save v(dout) v(xdut.xanalog.vdet1) v(xdut.xanalog.vbbp) v(xdut.xanalog.vbbn)
 set wr_vecnames

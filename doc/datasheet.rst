@@ -50,7 +50,8 @@ Pins
      - low forces the off state
    * - iref
      - in
-     - 4 uA reference current into the macro
+     - 4 uA reference current into the macro. The pin sits 0.16 to 0.22 V below vdd, which is all the headroom
+       that a source fed from vdd gets (an open item of the README)
    * - itest
      - in
      - test injection current into the macro, a pedestal of at most 1 uA plus the pattern
@@ -127,6 +128,22 @@ Operating figures
 
 The results of every row at every corner are in the README. Every figure is from the schematic with estimated wire
 loads, because the core is not drawn yet.
+
+Drawn core
+----------
+
+.. image:: det_core_layout.png
+
+det_core, the cell of stages 1 and 4, is drawn by `layout/det_core.py` with the kit's PCells (`make layout`; the
+plot is made by `layout/det_core_png.py`, `make layout-png`). It is 259.4 x 227.1 um (58927 um2). The six MIM
+squares at the top are C_hold (four 58 x 58 um units side by side, under the kit's 5625 um2 a device) and C_base
+(two units); at the lower right are the replica and decoupling capacitors. R_sh and R_rep are 22 rppd units of one
+width in one row with a shorted dummy at each end, the follower and the replica sink are unit devices, and the hold
+node sits inside a substrate guard ring next to its T-switch. The coils, the matching networks and the routing
+between the stages are outside the core, and their estimated wire loads stay in the netlists.
+
+Every row of the sign-off simulates both det_core instances from this layout, extracted with capacitance only
+(883 fF of wiring). The extraction costs LNA-mode gain: 23.0 dB extracted against 24.8 dB on the schematic at tt.
 
 Wake-up from a real carrier
 ---------------------------

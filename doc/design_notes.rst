@@ -198,8 +198,6 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **Crossings.** The boosted startup run at ss, 1.08 V, -20 C with bcs passives stops at the supply ramp
-  (`doc/crossings.rst`). It stands in the pending list.
 - **CI time.** The whole sign-off run is over its CPU budget, and the wake run and decode's boosted -15 dBm runs are
   over their time per run. It stands in the pending list.
 - **iref headroom.** The vbn reference holds the iref pin 0.16 to 0.22 V below vdd. It stands in the pending list.
@@ -209,6 +207,8 @@ Closed findings
 
 - **Detector current 13% high** and **interstage stability**, the open findings of the first cut, are closed. The
   first is mended in the bias generator, and the second is the own row interstage_stability_boost.
+- **Crossings.** The boosted startup run at ss, 1.08 V, -20 C with bcs passives, which stopped in the supply ramp,
+  runs since the ramp is drawn in segments (see "Stage 4 stalled in the supply ramp" above and `doc/crossings.rst`).
 
 - **atest reading of the baseband at ss_cold.** Before the pre-charge fix the atest reading of the baseband output
   did not move with a 50 nA injected step at ss_cold (responsivity bench, transimpedance printed as -8.9 kOhm). The

@@ -106,9 +106,10 @@ keeps each failing case, what was done about it and the run that covers it.
        3, whose tank is then damped mainly by its coil, so mu in LNA mode proves nothing about boosted mode.
      - moderate
      - The lna bench also finds mu from 1 to 100 GHz in boosted mode, with the bias loop's hold drive found by a DC
-       search so that stage 4 runs at its detecting current. Stability at each interstage node is not checked yet and
-       stands in the pending list.
-     - lna_stability_boost (own row)
+       search so that stage 4 runs at its detecting current. The interstage bench finds the real part of the
+       driving-point impedance at c1, b2, c2, b3, c3 and b4 in boosted mode, with rfin and rfout open, shorted and
+       at 50 ohm; its least value is about 4.3 ohm at every corner and crossing.
+     - lna_stability_boost and interstage_stability_boost (own rows)
 
 Review of the first cut and of the revised plan
 -----------------------------------------------
