@@ -4,9 +4,11 @@ bugwake responsivity: low-power detector responsivity from the carrier and from 
 .include benches/pins.sp
 
 * The baseband output saturates at -30 dBm, so the responsivity is taken at the detector current (A/W). The
-* injected step gives the baseband transimpedance that turns an atest reading into detector current.
+* injected step gives the baseband transimpedance that turns an atest reading into detector current. Switching
+* atest_sel kicks vdet and the baseband, which settle within about 1.5 us at ff_hot, so the step comes 4 us after
+* the read.
 .param pin_dbm=-30 burst=30n t_hold=25u
-.param t_burst={t_hold+1u} t_read={t_hold+1u} t_step={t_hold+2u}
+.param t_burst={t_hold+1u} t_read={t_hold+1u} t_step={t_hold+5u}
 .param test=0 pedestal=0.5u step=50n bound_points=32
 .param carrier=24.125e9 rf_on=1 amp_rf={rf_on*sqrt(8*50*1e-3*10**(pin_dbm/10))}
 .csparam pin_dbm=pin_dbm

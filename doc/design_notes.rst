@@ -160,6 +160,13 @@ Benches
   cases ran (`signoff sim` stage_startup at tt and ss_cold, decode sample 3's deck), and so did the boosted
   startup at the crossing ss_passives_bcs, which had stopped the same way. A 1 TOhm shunt on every node carried
   the two tt cases through but not the ss_cold one.
+- **Transimpedance read in the atest_sel kick.** The CI run of commit 1ac5a04 printed a baseband transimpedance of
+  49 kOhm at ff_hot, against 389 at tt and 792 at ss_cold. Switching atest_sel from the held bias to the baseband
+  output at t_read kicks vdet1 by about 1.6 mV and the baseband output by about 18 mV at ff_hot, and they settle
+  within about 1.5 us, while the step came 1 us after the read (scratch copy of the test side at ff_hot). With the
+  step 4 us after the read the same copy gave 234 kOhm; a 500 nA step moved vdet1 by 6.6 mV, as R_sh at bcs
+  predicts. The bench now waits 4 us, and the datasheet asks the tester to do the same. The judged figure,
+  error_db, uses the held-bias reading before t_read and does not change.
 - **Bias table from a mismatched fixture.** The responsivity bench took its held-bias table from a second det_core
   in the same deck, which drew its own sample of the kit's 10% npn area mismatch, so responsivity_lp_mismatch
   counted the area spread twice and sample 2 read 2.11 dB against its 2 dB (CI run of commit da64c33; 1.53 dB of it
