@@ -136,10 +136,10 @@ Failures
   ff_hot and the two process crossings. No row of the sign-off run can hold this case, because the passives corner
   is not a parameter that `at` can set, so loop_startup at ff_hot carries it.
 - **startup at ss_passives_bcs in boosted mode did not run.** ngspice stopped with "timestep too small" at 0.45 us of
-  the supply ramp, at the npn of stage 4, whose self-heating met a NaN while stage 4 carried well under 1 nA. The
-  same stop then showed in the sign-off run at tt and ss_cold, -20 C (stage_startup) and in one decode mismatch
-  sample. One long step of the ramp while the supply passed 0.3 to 0.5 V caused it: with 5 or 10 ns bounds, or
-  with the ramp drawn as 20 straight segments whose corners cut the step, the run goes through. The benches'
-  supply now has the 20 segments (benches/pins.sp). `signoff sim benches/crossings.toml startup --corner
-  ss_passives_bcs` then locked in 9.97 us in low-power and 9.96 us in boosted mode, and detector_current_spread
-  there was 0.060 (sigma/mean of 5 samples, at most 0.1).
+  the supply ramp, at the npn of stage 4, whose self-heating met a NaN while stage 4 carried well under 1 nA. The same
+  stop then showed in the CI run of commit da64c33 at tt and ss_cold, -20 C (stage_startup) and in one decode mismatch
+  sample. One long step of the ramp while the supply passed 0.3 to 0.5 V caused it: with 5 or 10 ns bounds, or with
+  the ramp drawn as 20 straight segments whose corners cut the step, the run goes through. The benches' supply now has
+  the 20 segments (benches/pins.sp). `signoff sim benches/crossings.toml startup --corner ss_passives_bcs`, on the
+  circuits and benches of commit 1ac5a04, then locked in 9.97 us in low-power and 9.96 us in boosted mode, and
+  detector_current_spread there was 0.060 (sigma/mean of 5 samples, at most 0.1).

@@ -84,50 +84,93 @@ model adds it back. The tester predicts the RF response as follows:
 - take the base voltage per volt of source EMF from the model of the input match;
 - apply the square law I_c0 (v_be/V_T)^2/4 for the detector current change at the power of interest;
 - inject a step through itest and read the baseband output at atest (`atest_sel` low), which gives the transimpedance
-  that turns the predicted current change into a baseband voltage.
+  that turns the predicted current change into a baseband voltage. Switching `atest_sel` kicks the detector node and
+  the baseband, which settle within about 1.5 us at ff_hot, so the step should come at least 4 us after the switch.
 
 Operating figures
 -----------------
+
+Transistor-level figures at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C,
+wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs). Every figure comes from run D of the
+README (CI on commit 35d38ab), with det_core extracted from its layout and every other block from its schematic,
+unless the source column says otherwise. There is no model figure yet: the model bench comes with the next release.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
+     - ff_hot
      - Source
    * - detector current I_c0 (target 20 uA)
-     - 22.3 uA
-     - decode bench
-   * - detector current change at -30 dBm, low-power
-     - 11.5 uA
-     - decode bench
-   * - detector current change at -50 dBm, boosted
-     - 2.2 uA
-     - decode bench
+     - 20.43 uA
+     - 20.26 uA
+     - 20.68 uA
+     - decode bench, idle before the burst
+   * - detector current change, low-power, -30 dBm
+     - 15.17 uA
+     - 25.21 uA
+     - 8.44 uA
+     - decode bench, last 10 ns of a 30 ns burst
+   * - detector current change, boosted, -50, -30, -15 dBm
+     - 1.48, 59.8, 73.7 uA
+     - 1.04, 45.1, 54.4 uA
+     - 2.01, 77.7, 96.7 uA
+     - decode bench; 0.80 to 2.34 uA at -50 dBm over five mismatch samples at tt
    * - low-power supply current, iref included
-     - 58.3 uA
-     - power bench
-   * - boosted power at 1.2 V
-     - 8.58 mW
-     - power bench
-   * - LNA-mode gain, S11, S22
-     - 24.8 dB, -17.3 dB, -10.2 dB
+     - 55.6 uA
+     -
+     -
+     - power bench (the specification sets it at tt)
+   * - boosted power
+     - 8.64 mW
+     -
+     -
+     - power bench (the specification sets it at tt)
+   * - LNA-mode gain at the corner's temperature (at -20 C, 85 C)
+     - 23.1 dB (24.1, 21.7)
+     - 18.9 dB (18.9, 16.3)
+     - 27.2 dB (29.6, 27.2)
      - lna bench
+   * - LNA stage current at -20 and 85 C
+     - 1.75, 2.35 mA
+     - 1.54, 2.03 mA
+     - 1.98, 2.68 mA
+     - biasgen bench (stage_startup gives the same after a ramp and a mode change)
    * - baseband gain, bandwidth, coupling corner
      - 34.7 dB, 3.0 MHz, 5.9 kHz
+     - 37.1 dB, 2.5 MHz, 3.9 kHz
+     - 31.8 dB, 3.5 MHz, 9.7 kHz
      - bbamp bench
    * - slicer trips at its input (up, down)
      - 73 mV, 42 mV
-     - scratch deck of the slicer
-   * - loop lock from power-up
-     - 14.1 us
+     -
+     -
+     - scratch deck of the slicer on the first cut's schematic; the slicer bench comes with the model
+   * - loop lock from power-up (low-power, boosted)
+     - 13.0, 13.0 us
+     - 13.7, 13.7 us
+     - 13.0, 12.9 us
      - startup bench
+   * - detector current drift over 100 us of hold at 85 C
+     - 0.29%
+     - 0.16%
+     - 0.53%
+     - hold bench
    * - baseband transimpedance seen at atest
-     - 394 kOhm
-     - responsivity bench
+     - 373 kOhm
+     - 560 kOhm
+     - 234 kOhm
+     - responsivity bench, 50 nA step 4 us after atest_sel falls
+   * - test-mode prediction error at -30 dBm, low-power
+     - 0.58 dB
+     - 0.89 dB
+     - 0.24 dB
+     - responsivity bench; 0.37 to 0.95 dB over three mismatch samples at tt
 
-The results of every row at every corner are in the README. Every figure is from the schematic with estimated wire
-loads, because the core is not drawn yet.
+The results of every row at every corner, and the crossings of the ranges, are in the README and
+`doc/crossings.rst`.
 
 Drawn core
 ----------
@@ -150,5 +193,8 @@ Wake-up from a real carrier
 
 .. image:: wake_tt.png
 
-A 300 ns burst at -30 dBm in low-power mode, 1 us after hold, through the whole circuit at tt (wake bench). The plot
-is made by `doc/plot_wake.py` from the bench's waveform file.
+A 300 ns burst at -30 dBm in low-power mode, 1 us after hold, through the whole circuit at tt with det_core
+extracted (wake bench in run D of the README, about 11 carrier points a cycle). vdet1 falls by the detector current
+change through R_sh, the baseband clips, and dout stays high for the burst and the slicer's release. The dip 0.1 us
+after hold is the step that the hold edge leaves in the baseband. The plot is made by `doc/plot_wake.py` from the
+bench's waveform file (`make wake` makes the same plot in build/wake.png).

@@ -17,16 +17,17 @@ def main(source, target):
     window = time_us > time_us[-1] - 4.0
 
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.6))
-    axes[0].plot(time_us[window], columns["v(xdut.vdet1)"][window])
+    axes[0].plot(time_us[window], columns["v(xdut.xanalog.vdet1)"][window])
     axes[0].set_ylabel("vdet1 (V)")
-    axes[1].plot(time_us[window], 1e3 * (columns["v(xdut.vbbp)"] - columns["v(xdut.vbbn)"])[window])
+    baseband = columns["v(xdut.xanalog.vbbp)"] - columns["v(xdut.xanalog.vbbn)"]
+    axes[1].plot(time_us[window], 1e3 * baseband[window])
     axes[1].set_ylabel("baseband (mV)")
     axes[2].plot(time_us[window], columns["v(dout)"][window])
     axes[2].set_ylabel("dout (V)")
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("300 ns burst at -30 dBm, low-power mode, tt (schematic)")
+    figure.suptitle("300 ns burst at -30 dBm, low-power mode, tt (det_core extracted)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
