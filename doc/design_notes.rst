@@ -114,7 +114,7 @@ Drawn core
   (det_core configuration, commit 3b2e2e6). The extraction adds 883 fF of wiring capacitance, 622 fF of it on vss
   under the capacitor plates, 53 fF on vdet and 4.5 fF on the base. Which part costs the gain was not traced. The
   worst corner kept 21.3 dB on the bias of that commit, so no change was made; on today's temperature-tracking bias
-  the least is 18.9 dB at ss_cold, -20 C (run D of the README), against 14.
+  the least is 18.9 dB at ss_cold, -20 C (run E of the README), against 14.
 
 Control logic
 -------------
@@ -166,7 +166,7 @@ Benches
   output at t_read kicks vdet1 by about 1.6 mV and the baseband output by about 18 mV at ff_hot, and they settle
   within about 1.5 us, while the step came 1 us after the read (scratch copy of the test side at ff_hot). With the
   step 4 us after the read the same copy gave 234 kOhm; a 500 nA step moved vdet1 by 6.6 mV, as R_sh at bcs
-  predicts. The bench now waits 4 us, and the datasheet asks the tester to do the same; run D of the README then gave
+  predicts. The bench now waits 4 us, and the datasheet asks the tester to do the same; run E of the README then gave
   373, 560 and 234 kOhm at tt, ss_cold and ff_hot. The judged figure,
   error_db, uses the held-bias reading before t_read and does not change.
 - **Bias table from a mismatched fixture.** The responsivity bench took its held-bias table from a second det_core
@@ -207,8 +207,8 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **CI time.** The whole CI run took 281 CPU-minutes against 200 (run D of the README). Every run now ends within
-  its time: decode's longest took 15.4 minutes against 20 and wake 30.4 against 45. The total stands in the pending
+- **CI time.** The whole CI run took 242 CPU-minutes against 200 (run E of the README). Every run now ends within
+  its time: decode's longest took 12.6 minutes against 20 and wake 28.6 against 45. The total stands in the pending
   list.
 - **iref headroom.** The vbn reference holds the iref pin 0.16 to 0.22 V below vdd. It stands in the pending list.
 
