@@ -46,7 +46,8 @@ citest itest 0 1p
 * The tester's table comes from the model at this corner and never from the die, so the fixture is a nominal copy
 * of the detecting npn: mm_ok=0 leaves out the kit's 10% area mismatch, which a table drawn from a second mismatched
 * device would count twice. It sits behind its own R_b with its collector at the detecting stage's vdet1, as in
-* det_core, and idles at 0.6 V in the transients.
+* det_core, and idles at 0.6 V in the transients. tests/test_responsivity_fixture.py holds both devices to
+* det_core's.
 vsweep sweep 0 0.6
 xrb_fixture sweep fixture_b vss rppd w=1u l=7.46u b=0 ; R_b 2 kOhm, as in det_core
 efixture fixture_c 0 xdut.vdet1 0 1
