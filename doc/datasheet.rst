@@ -91,8 +91,8 @@ Operating figures
 -----------------
 
 Transistor-level figures at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C,
-wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs). Every figure comes from run E of the
-README (CI on commit 41bebf7), with det_core extracted from its layout and every other block from its schematic,
+wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs). Every figure comes from run F of the
+README (CI on commit 425819d), with det_core extracted from its layout and every other block from its schematic,
 unless the source column says otherwise. There is no model figure yet: the model bench comes with the next release.
 
 .. list-table::
@@ -194,7 +194,7 @@ Wake-up from a real carrier
 .. image:: wake_tt.png
 
 A 300 ns burst at -30 dBm in low-power mode, 1 us after hold, through the whole circuit at tt with det_core
-extracted (wake bench in run E of the README, about 11 carrier points a cycle). vdet1 falls by the detector current
+extracted (wake bench in run F of the README, about 11 carrier points a cycle). vdet1 falls by the detector current
 change through R_sh, the baseband clips, and dout stays high for the burst and the slicer's release. The dip 0.1 us
 after hold is the step that the hold edge leaves in the baseband. The plot is made by `doc/plot_wake.py` from the
 bench's waveform file (`make wake` makes the same plot in build/wake.png).

@@ -117,7 +117,7 @@ Review of the first cut and of the revised plan
 The first cut was reviewed as built (cases D1 to D9), from its netlists, a whole sign-off run and short benches run
 at the crossings of the specification's ranges. The plan was then revised and read once more (cases E1 to E7).
 D4 and D7 belong to the model and the slicer bench, and E3 and E5 to the model and the logic flow, so they are not
-in this table yet. Run E is the final CI run of this round (README), and the crossings are in `doc/crossings.rst`.
+in this table yet. Run F is the final CI run of this round (README), and the crossings are in `doc/crossings.rst`.
 
 .. list-table::
    :header-rows: 1
@@ -136,12 +136,12 @@ in this table yet. Run E is the final CI run of this round (README), and the cro
        step moves the carrier figure by about 0.2 dB or less in each mode (`make convergence`). wake's burst runs
        at trtol 3, about 11 points a cycle. The extracted core made every step dearer, so the budget is still
        missed and stands in the pending list (ci-cpu).
-     - CPU table of the README (run E)
+     - CPU table of the README (run F)
    * - D2
      - The beta helper of bias_gen had 34 deg of phase margin at ff, -20 C, 1.32 V.
      - serious
      - A 2 kOhm rppd in series with the 4 pF compensation capacitor adds a zero near 20 MHz. The least margin is
-       78.7 deg, at ff, 1.32 V, -20 C with bcs passives (biasgen_stability_temp at ff_hot, run E).
+       78.7 deg, at ff, 1.32 V, -20 C with bcs passives (biasgen_stability_temp at ff_hot, run F).
      - biasgen_stability and biasgen_stability_temp (own row, -20 and 85 C at every corner)
    * - D3
      - LNA-mode gain fell from 27.8 dB at -20 C to 21.1 dB at 85 C at tt, and to 16.8 dB at ss, 85 C, 1.08 V, because
@@ -149,7 +149,7 @@ in this table yet. Run E is the final CI run of this round (README), and the cro
      - moderate
      - A delta-V_BE core sets the beta helper's target, so the stage current rises with absolute temperature (1.75,
        2.03 and 2.35 mA at -20, 27 and 85 C at tt). On the extracted core the gain at tt is 24.1 dB at -20 C and
-       21.7 dB at 85 C, and at ss, 85 C, 1.08 V it is 16.3 dB (lna_gain_temp, run E); the first cut's figures were
+       21.7 dB at 85 C, and at ss, 85 C, 1.08 V it is 16.3 dB (lna_gain_temp, run F); the first cut's figures were
        on the schematic core, which gives about 1.8 dB more at tt.
      - lna_gain_temp, lna_bias_startup_boost, lna_bias_startup_lna and biasgen_startup (own rows)
    * - D5
@@ -157,7 +157,7 @@ in this table yet. Run E is the final CI run of this round (README), and the cro
        13% high by DIBL.
      - minor
      - Three of the four vbn reference units sit under a cascode like the replica switch, so their drains sit where
-       the copies' drains sit. I_c0 is 20.3 to 20.7 uA at the three corners (decode bench, run E).
+       the copies' drains sit. I_c0 is 20.3 to 20.7 uA at the three corners (decode bench, run F).
      - startup (ic_final_ua), detector_current_spread (own row)
    * - D6
      - decode_sens_mismatch allowed a mean of 0.2 errors though every sample decoded.
@@ -188,12 +188,12 @@ in this table yet. Run E is the final CI run of this round (README), and the cro
      - At most 200 CPU-minutes with the planted faults, every run within 20 minutes except wake, which may take 45.
        wake keeps its 300 ns burst, so it sets CI's wall time above the 30-minute aim. Every run now ends within
        its time (20 minutes, and 45 for wake); the total does not, which stands in the pending list (ci-cpu).
-     - CPU table of the README (run E)
+     - CPU table of the README (run F)
    * - E4
      - One MIM device may not exceed 5625 um2, and C_hold was 13456 um2 and C_base 6724 um2.
      - serious
      - C_hold is four adjacent 58 x 58 um units and C_base two.
-     - DRC of the det_core configuration (run E)
+     - DRC of the det_core configuration (run F)
    * - E6
      - A dead temperature-tracking LNA bias would pass every row, because stage 4 is biased from the hold node.
      - moderate
@@ -205,4 +205,4 @@ in this table yet. Run E is the final CI run of this round (README), and the cro
        detector current.
      - moderate
      - They stay. det_core had no estimated loads inside it, so the extraction adds to the schematic's loads.
-     - lna, decode (run E)
+     - lna, decode (run F)
