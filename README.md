@@ -131,7 +131,7 @@ than the machine's 8 cores were running. The last line is the time of the whole 
 | all runs | | 99 | | | 260.3 |
 | whole `.ci/run` | pytest, layout, both sign-off runs and their planted faults | | | | 261.7 (15651 s user, 51 s system; 41 minutes wall) |
 
-The sign-off runs and their planted faults (5 and 7 s) took about 261 CPU-minutes, which misses the budget of 200,
+The sign-off runs and their planted faults (5 and 7 s) took about 262 CPU-minutes, which misses the budget of 200,
 and on a 2-core machine CI would take about 130 minutes against its 120; this stands in `signoff/pending` (ci-cpu).
 Every run ends within its time-out: the longest decode run took 13.5 minutes against 20, and wake 31.7 against 45.
 On 8 cores CI took 41 minutes, past the 30-minute aim, because the 22 decode runs and wake keep every core busy for
