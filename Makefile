@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 WAKE_RUN := build/signoff/bugwake.sim.wake/spec/wake/tt
 
-.PHONY: all deps logic layout layout-png test bench wake crossings convergence signoff ci clean
+.PHONY: all deps logic logic-bench flow layout layout-png test bench wake crossings convergence signoff ci clean
 
 all: deps logic layout
 
@@ -24,6 +24,13 @@ logic: build/wurx_ctrl.sp
 
 build/wurx_ctrl.sp: rtl/wurx_ctrl.sv flow/synth.ys flow/logic_netlist.py
 	$(PYTHON) flow/logic_netlist.py
+
+# Bench and flow by hand, in build/logic and build/flow
+logic-bench: logic
+	$(PYTHON) benches/logic.py
+
+flow: logic
+	$(PYTHON) benches/flow.py
 
 # DRAWN CORE
 # The script runs every time (two seconds), so that a planted layout fault always reaches the GDS.
