@@ -7,6 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 WAKE_RUN := build/signoff/bugwake.sim.wake/spec/wake/tt
+DECODE_RUN := build/signoff/bugwake.sim.decode/spec/decode/tt_pin_dbm_-30.0_rx_mode_1.0
+STARTUP_RUNS := build/signoff/bugwake.sim.startup/spec/startup
+COMMIT = $(shell git describe --always --dirty)
 
 .PHONY: all deps logic layout layout-png test bench wake crossings convergence signoff ci clean
 
@@ -45,6 +48,21 @@ bench: all
 wake: all
 	signoff sim $(CONFIG) wake --corner tt
 	$(PYTHON) doc/plot_wake.py $(WAKE_RUN)/wake_plot.txt build/wake.png
+
+# QUICK START: THE PATTERN IN LOW-POWER MODE AT -30 DBM, WITH ITS PLOT
+# --samples 0 leaves the mismatch rows out and --at puts every decode row at one point, so this is a single run.
+.PHONY: decode loop-lock
+decode: all
+	signoff sim $(CONFIG) decode -j 1 --corner tt --samples 0 --at rx_mode=1 --at pin_dbm=-30
+	$(PYTHON) doc/plot_decode.py $(DECODE_RUN)/decode_plot.txt $(DECODE_RUN)/decode_times.txt build/decode.png \
+		--mode low-power --run "decode bench at tt, -30 dBm, det_core extracted, commit $(COMMIT)"
+
+# LOOP LOCK FROM POWER-UP AT TT, BOTH WAKE MODES
+loop-lock: all
+	signoff sim $(CONFIG) startup -j 1 --corner tt --samples 0 --at rx_mode=1,2
+	$(PYTHON) doc/plot_lock.py --low-power $(STARTUP_RUNS)/tt_rx_mode_1.0/startup_ic.txt \
+		--boosted $(STARTUP_RUNS)/tt_rx_mode_2.0/startup_ic.txt build/loop_lock.png \
+		--run "startup bench at tt, det_core extracted, commit $(COMMIT)"
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 crossings: all

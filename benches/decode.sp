@@ -79,10 +79,11 @@ reset
 if cold = 0
   option method=trap reltol=1e-3 trtol=1
 end
-save v(dout)
+save v(dout) v(xdut.xanalog.vdet1) v(xdut.xanalog.vdet4) v(xdut.xanalog.vbbp) v(xdut.xanalog.vbbn)
 let t_stop = t_pattern + 6.5u
 tran 1n $&t_stop 0 50n uic
 wrdata decode_dout.txt v(dout)
+wrdata decode_plot.txt v(xdut.xanalog.vdet1) v(xdut.xanalog.vdet4) v(xdut.xanalog.vbbp) v(xdut.xanalog.vbbn) v(dout)
 echo "t_hold $&t_hold" > decode_times.txt
 echo "t_pattern $&t_pattern" >> decode_times.txt
 .endc
