@@ -31,7 +31,7 @@ def draw(runs, run_label):
                                 squeeze=False)
     for axis, (mode, (time, current)) in zip(axes[:, 0], currents.items()):
         final = current[-1] * 1e6
-        axis.axhspan(final * (1 - BAND), final * (1 + BAND), color="C2", alpha=0.3, label="final value +-2%")
+        axis.axhspan(final * (1 - BAND), final * (1 + BAND), color="C2", alpha=0.3, label="final value ±2%")
         axis.plot(time * 1e6, current * 1e6, color="C0")
         axis.axvline(locks[mode] * 1e6, color="C3", linestyle="--", label=f"lock at {locks[mode] * 1e6:.1f} us")
         axis.set_ylabel(f"{mode} I_c (uA)")
