@@ -13,28 +13,33 @@ class InputError(Exception):
     pass
 
 
+def condition(word):
+    """A 'name=value' condition with a numeric value in one spelling, because a sweep of signoff sim writes
+    rx_mode=1.0 where a row writes rx_mode=1."""
+    name, _, value = word.partition("=")
+    try:
+        return f"{name}={float(value):g}"
+    except ValueError:
+        return word
+
+
 def split_where(where):
-    """Corner and conditions of a 'where' entry such as 'tt rx_mode=1' or 'tt sample 2' or
-    'ss_cold rx_mode=1, sigma/mean of 5 samples'. Sample numbers are dropped, so samples pool."""
+    """Corner, conditions and sample number (None for a nominal run) of a 'where' entry such as 'tt rx_mode=1',
+    'tt sample 2' or 'ss_cold rx_mode=1, sigma/mean of 5 samples'."""
     place, _, statistic = where.partition(",")
     words = place.split()
     if not words:
         raise InputError(f"cannot read where '{where}'")
     corner, rest = words[0], words[1:]
-    sample = False
-    conditions = []
-    for word in rest:
-        if word == "sample":
-            sample = True
-        elif sample and word.isdigit():
-            sample = False
-        elif "=" in word:
-            conditions.append(word)
-        else:
-            raise InputError(f"cannot read where '{where}'")
+    sample = None
+    if len(rest) >= 2 and rest[-2] == "sample" and rest[-1].isdigit():
+        sample, rest = int(rest[-1]), rest[:-2]
+    if not all("=" in word for word in rest):
+        raise InputError(f"cannot read where '{where}'")
+    conditions = [condition(word) for word in rest]
     if statistic.strip():
         conditions.append(statistic.strip())
-    return corner, ", ".join(conditions), "sample" in rest
+    return corner, ", ".join(conditions), sample
 
 
 def read_values(paths):
@@ -57,9 +62,11 @@ def read_values(paths):
             if None in entry or None in entry.values():
                 raise InputError(f"{path} line {line} does not have {len(reader.fieldnames)} fields")
             name, where = entry["row"].strip(), entry["where"].strip()
+            corner, conditions, sample = split_where(where)
             # The same point in two files means two runs are mixed.
-            if origin.setdefault((name, where), path) != path:
-                raise InputError(f"{name} at '{where}' is in both {origin[name, where]} and {path}")
+            point = (name, corner, conditions, sample)
+            if origin.setdefault(point, path) != path:
+                raise InputError(f"{name} at '{where}' is in both {origin[point]} and {path}")
             try:
                 value = float(entry["value"])
             except ValueError:
@@ -69,11 +76,10 @@ def read_values(paths):
             unit = entry["unit"].strip()
             if units.setdefault(name, unit) != unit:
                 raise InputError(f"{name} is in {units[name] or 'no unit'} and in {unit or 'no unit'}")
-            corner, conditions, sample = split_where(where)
-            point = found.setdefault(name, {}).setdefault(conditions, {"corners": {}, "netlists": []})
-            point["corners"].setdefault(corner, []).append((value, sample))
-            if entry["netlist"].strip() not in point["netlists"]:
-                point["netlists"].append(entry["netlist"].strip())
+            entries = found.setdefault(name, {}).setdefault(conditions, {"corners": {}, "netlists": []})
+            entries["corners"].setdefault(corner, []).append((value, sample is not None))
+            if entry["netlist"].strip() not in entries["netlists"]:
+                entries["netlists"].append(entry["netlist"].strip())
     return found, units
 
 

@@ -46,7 +46,7 @@ def test_min_and_max_do_not_follow_the_order_of_the_rows(tmp_path):
 
 
 def test_runs_of_several_files_merge_by_row_and_condition(tmp_path):
-    typical = write(tmp_path / "tt.csv", "loop_startup,tt rx_mode=1,13.03,us,schematic\n"
+    typical = write(tmp_path / "tt.csv", "loop_startup,tt rx_mode=1.0,13.03,us,schematic\n"
                                          "loop_startup,tt rx_mode=2,12.97,us,schematic\n")
     text = characteristics.table([STARTUP_SS_COLD, typical], {"loop_startup": ""}, "tt", "cmd")
     assert [line[:6] for line in lines_of(text)] == [
@@ -94,6 +94,9 @@ def test_the_same_point_in_two_files_fails(tmp_path):
     again = write(tmp_path / "again.csv", "lna_gain,tt,23.0,dB,layout\n")
     with pytest.raises(characteristics.InputError, match="both"):
         characteristics.table([DET_CORE, again], {}, "tt", "cmd")
+    swept = write(tmp_path / "swept.csv", "loop_startup,ss_cold rx_mode=2.0,13.5,us,schematic\n")
+    with pytest.raises(characteristics.InputError, match="both"):
+        characteristics.table([STARTUP_SS_COLD, swept], {}, "tt", "cmd")
 
 
 def test_the_command_line_names_itself_and_fails_on_a_missing_file(tmp_path):
