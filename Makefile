@@ -71,6 +71,30 @@ loop-lock: all
 		--boosted $(STARTUP_RUNS)/tt_rx_mode_2.0/startup_ic.txt build/loop_lock.png \
 		--run "startup bench at tt, det_core extracted, commit $(COMMIT)"
 
+# MODEL RECORDS, OUTSIDE CI
+# model-corners runs the model bench at the three corners. model-sweep then adds transistor points at more powers
+# to each corner's parameters and plots the detector current change from -70 to -10 dBm, and model-halving runs
+# the whole bench at tt again with the bursts also at half their step.
+MODEL_RUNS := build/signoff/bugwake.sim.model/spec/model
+# ngspice outside signoff finds the kit's compiled models through the init file that signoff left.
+MODEL_INIT := SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/bugwake.sim.model/spice
+.PHONY: model-corners model-sweep model-halving
+model-corners: all
+	signoff sim $(CONFIG) model -j 3 --samples 0
+
+model-sweep: model-corners
+	$(MODEL_INIT) $(PYTHON) benches/model_sweep.py $(MODEL_RUNS) | tee build/model_sweep.md
+	for corner in tt ss_cold ff_hot; do \
+		$(PYTHON) doc/plot_dic.py build/model_sweep/$$corner.csv build/dic_$$corner.png \
+			--run "model bench and bursts at $$corner, det_core extracted, commit $(COMMIT)" || exit 1; \
+	done
+
+model-halving: model-corners
+	mkdir -p build/model_halving
+	$(MODEL_INIT) SIGNOFF_DIR=$(CURDIR)/build/model_halving SIGNOFF_HEADER=$(CURDIR)/$(MODEL_RUNS)/tt/header.spice \
+		SIGNOFF_NETLIST=$(CURDIR)/$(MODEL_RUNS)/tt/cells.spice SIGNOFF_VDD=1.2 \
+		$(PYTHON) benches/model.py --halved | tee build/model_halving.txt
+
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 crossings: all
 	$(PYTHON) benches/crossings.py build/crossings.md

@@ -66,7 +66,7 @@ def check_log(text, needed=()):
     return figures
 
 
-def simulate(folder, name, text, needed=()):
+def simulate(folder, name, text, needed=(), tag="decode.py"):
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
@@ -77,7 +77,7 @@ def simulate(folder, name, text, needed=()):
                               stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"decode.py: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
+    print(f"{tag}: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
     with open(log, errors="replace") as handle:
         text = handle.read()
     try:

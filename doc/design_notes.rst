@@ -99,6 +99,16 @@ Baseband and slicer
   and a scratch copy of the decode run at ss_cold then decoded 1011.
 - **Gain spread.** The chain gain is mostly g_m times rload and runs from 31.8 dB (ff_hot) to 37.1 dB (ss_cold)
   (bbamp bench). Not fixed in this cut.
+- **Trips differ from the scratch deck.** The slicer bench, driven through bb_amp's own output impedance and storage
+  capacitors, gives 64.7 and 33.9 mV at tt where the first cut's scratch deck gave 73 and 42 mV. The datasheet now
+  takes the bench's figures.
+- **Hysteresis under mismatch.** Over five fixed-seed samples at tt the hysteresis ran from 10.9 to 32.6 mV against
+  30.8 mV nominal (slicer deck by hand with the mismatch sections). The cross-coupled pair sets that spread. The
+  trip referred to detector current moved by at most 0.007 uA, so decoding is not at risk, but a sample with
+  11 mV of hysteresis releases early on a noisy '1'. Not fixed in this cut.
+- **Slicer bench pulled by test_path.** With test_path's vbase1 input tied to vss in the first slicer bench, vbbp fell
+  by 1.3 mV/us at ff_hot through test_path's open mux switch. The bench now holds vbase1 at a V_BE, where the
+  follower holds it in the circuit. On the analog level 100 us of hold at ff_hot shows no such drift.
 
 Drawn core
 ----------
@@ -116,6 +126,30 @@ Drawn core
   worst corner kept 21.3 dB on the bias of that commit, so no change was made; on today's temperature-tracking bias
   the least is 18.9 dB at ss_cold, -20 C (run F of the README), against 14.
 
+Model
+-----
+
+- **Bessel on the terminal base ran high.** With V_T in the Bessel argument, the model gave 16.4 uA of detector
+  current change at -30 dBm in low-power mode against 15.10 uA from the transistors (0.72 dB), and 1.72 against
+  1.52 uA at -50 dBm boosted (1.03 dB), in scratch runs of the model decks at tt. The junction follows
+  exp(v/(n V_T)) with n = 1.018 in the kit's card, and the base and emitter resistance add to the drop. The model
+  now takes the slope of ln(I_c) against the base terminal voltage from the DC sweep about the lock point (26.83 mV
+  at tt against V_T = 25.87 mV), and the errors fell to 0.38 and 0.36 dB (`signoff sim` of the model bench, tt).
+  The RF drop across the base resistance was worked out by hand from the card (about 1% of the base voltage) and
+  is not modelled.
+- **Carrier burst on the baseband's load.** The first burst deck carried the baseband amplifier and the slicer on
+  vdet, and a low-power burst took 3.5 minutes of CPU. Without them it took 2.4 minutes and gave 15.098 against
+  15.100 uA (scratch runs at tt), so the burst deck drops them. Its first cut left the baseband's output nodes with
+  only their wire capacitors, which made the operating point singular. They are now gone with the baseband.
+- **Boosted -30 dBm is the ceiling.** The DC sweep of the hold drive saturates the detector at 80.2 uA with vdet at
+  13 mV, and the boosted burst at -30 dBm sits at 79.96 uA from about 2 ns into the burst (tt). So that row tests
+  (vdd - V_sat)/R_sh and the vdet time constant, and the own row model_agreement_boost_low at -50 dBm tests the
+  gain to the base.
+- **Planted gain fault too small.** An interstage capacitor with one side at a tenth cut the boosted base gain
+  from 7.40 to 4.14 or 3.54 (stage 3 or 2 coupling), which moves the boosted sensitivity by 10 to 13 dB against a
+  margin of about 11 dB at tt. The planted fault draws both sides at a tenth, which cuts the gain to 0.57 and moves
+  the sensitivity from -60.3 to -38.0 dBm (scratch runs of the model's stage deck at tt).
+
 Control logic
 -------------
 
@@ -124,6 +158,14 @@ Control logic
   to sg13g2_dllrq_1.
 - **Outputs on one net.** amp1, en23 and en_lna (and det4 and sel4) are one net after synthesis, which a SPICE
   subcircuit cannot give as separate ports. insbuf puts an sg13g2_buf_1 on each.
+
+- **Clock tree on four latches.** The stock flow's clock tree step put buffers on hold even for four sinks, and
+  repair after the tree and after global routing resized cells, so the routed netlist was no longer the one that the
+  decks simulate. The flow script now marks every net and cell dont_touch (the cells only after the power grid,
+  because global_connect skips dont_touch cells), replaces clock_tree_synthesis with a stub and checks that the
+  routed cells and their connections equal build/wurx_ctrl.v.
+- **Latch slack reads zero.** OpenSTA gives a slack of 0 at a latch D pin whenever the data arrive while the latch
+  is open, so the flow script takes the setup margin from the time borrowed against the largest borrow.
 
 Benches
 -------
@@ -219,11 +261,14 @@ Open findings
 - **CI time.** The whole CI run took 262 CPU-minutes against 200 (run F of the README). Every run now ends within
   its time: decode's longest took 13.5 minutes against 20 and wake 31.7 against 45. The total stands in the pending
   list.
-- **iref headroom.** The vbn reference holds the iref pin 0.16 to 0.22 V below vdd. It stands in the pending list.
 
 Closed findings
 ---------------
 
+- **iref headroom.** The vbn reference holds the iref pin 159 to 222 mV below vdd. An sg13_lv PMOS mirror from vdd
+  (w=200u l=4u, V_DSsat 95 to 130 mV) delivers between 1.7% low (ss_cold, -20 C) and 0.16% low (ff_hot, 85 C),
+  because its output sits below the diode's V_SG (`signoff sim` of the iref_source bench at both temperature ends
+  of the three corners). The own row iref_source holds it within 5%.
 - **Detector current 13% high** and **interstage stability**, the open findings of the first cut, are closed. The
   first is mended in the bias generator, and the second is the own row interstage_stability_boost.
 - **Crossings.** The boosted startup run at ss, 1.08 V, -20 C with bcs passives, which stopped in the supply ramp,

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from decode import check_log  # noqa: E402
+from model import MODES, PIN_HIGH, PIN_LOW, STAGE_FIGURES, bursts, read_stage  # noqa: E402
+from post import MeasureError  # noqa: E402
+from bugwake_model import burst_change, change_error_db  # noqa: E402
+
+SWEEP = np.arange(-70, -9, 1.0)
+# Extra transistor points a mode, as the (high, low) powers of one burst run. Low-power runs carry one burst.
+POINTS = {1: [(-50, None), (-15, None)], 2: [(-20, -60), (-10, -40)]}
+
+
+def corner_points(run, corner, vdd, bound_points):
+    """Model curve and transistor points of one corner, from the model bench's run folder of that corner."""
+    rows = []
+    for mode, tag in MODES.items():
+        work = os.path.join(run, f"stage_{tag}")
+        log = os.path.join(work, "model_stage.log")
+        if not os.path.exists(log):
+            raise MeasureError(f"{log} is missing: run the model bench at {corner} first")
+        with open(log, errors="replace") as handle:
+            figures = check_log(handle.read(), STAGE_FIGURES)
+        stage = read_stage(work, figures, vdd)[0]
+        for p_dbm in SWEEP:
+            rows.append((tag, p_dbm, burst_change(stage, p_dbm) * 1e6, "model"))
+
+        with open(os.path.join(run, "command.log"), errors="replace") as handle:
+            printed = check_log(handle.read(), [f"dic_tran_{tag}_ua"] + (["dic_tran_boost_low_ua"] if mode == 2 else []))
+        measured = [(PIN_HIGH, printed[f"dic_tran_{tag}_ua"])]
+        if mode == 2:
+            measured.append((PIN_LOW, printed["dic_tran_boost_low_ua"]))
+        header = os.path.join(run, "header.spice")
+        netlist = os.path.join(run, "cells.spice")
+        folder = os.path.join("build", "model_sweep", corner)
+        for high, low in POINTS[mode]:
+            result = bursts(folder, header, netlist, mode, figures["drive_lock"], bound_points, high,
+                            low if low is not None else PIN_LOW)
+            measured.append((high, result["dic_high_ua"]))
+            if low is not None:
+                measured.append((low, result["dic_low_ua"]))
+        for p_dbm, dic_ua in sorted(measured):
+            model = burst_change(stage, p_dbm) * 1e6
+            rows.append((tag, p_dbm, dic_ua, "transistor"))
+            rows.append((tag, p_dbm, model, "model_at_point"))
+    return rows
+
+
+def write_csv(path, rows):
+    with open(path, "w") as handle:
+        handle.write("mode,pin_dbm,dic_ua,source\n")
+        for tag, p_dbm, dic_ua, source in rows:
+            if source in ("model", "transistor"):
+                handle.write(f"{tag},{p_dbm:g},{dic_ua:.6g},{source}\n")
+
+
+def comparison(rows):
+    """Model against transistors at each transistor point, as (mode, power, model, transistors, error in dB)."""
+    model = {(tag, p_dbm): dic for tag, p_dbm, dic, source in rows if source == "model_at_point"}
+    table = []
+    for tag, p_dbm, dic, source in rows:
+        if source == "transistor":
+            table.append((tag, p_dbm, model[(tag, p_dbm)], dic, change_error_db(model[(tag, p_dbm)], dic)))
+    return table
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", help="the model bench's spec folder, holding one folder a corner")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
+    parser.add_argument("--vdd", nargs="+", type=float, default=[1.2, 1.08, 1.32])
+    parser.add_argument("--bound-points", type=int, default=32)
+    options = parser.parse_args()
+    if len(options.vdd) != len(options.corners):
+        raise MeasureError("give one supply a corner")
+
+    os.makedirs(os.path.join("build", "model_sweep"), exist_ok=True)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(options.corners)) as pool:
+        jobs = {corner: pool.submit(corner_points, os.path.join(options.runs, corner), corner, vdd,
+                                    options.bound_points)
+                for corner, vdd in zip(options.corners, options.vdd)}
+        results = {corner: job.result() for corner, job in jobs.items()}
+
+    print("| corner | mode | input (dBm) | model (uA) | transistors (uA) | error (dB) |")
+    print("|---|---|---|---|---|---|")
+    for corner, rows in results.items():
+        write_csv(os.path.join("build", "model_sweep", f"{corner}.csv"), rows)
+        for tag, p_dbm, model, measured, error in comparison(rows):
+            print(f"| {corner} | {tag} | {p_dbm:g} | {model:.4g} | {measured:.4g} | {error:.2f} |")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"model_sweep.py: {error}", file=sys.stderr)
+        sys.exit(1)
