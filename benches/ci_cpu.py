@@ -30,6 +30,13 @@ SCOPE = {
     "atest": "test path: AC loop gains",
     "loop": "bias loop: AC loop gains",
     "bbamp": "baseband amplifier: AC loop gains",
+    "model": "detector chain: DC, AC and .noise in two modes, the slicer with three mismatch samples, the hold "
+             "edge, then three 34 ns bursts of the RF path bounded to 1/32 of a cycle",
+    "slicer": "baseband and slicer: a slow trip sweep, then a bisection of the least step that trips dout",
+    "hold_edge": "analog level: 25 us of tracking, then 1 us of hold",
+    "iref_source": "bias generator fed by a PMOS mirror: operating point at two temperatures",
+    "logic": "Icarus: reference-model bench and reset test on the RTL and the gate netlist",
+    "flow": "OpenROAD: the stock flow to routing with timing at the slow and fast corners",
 }
 
 

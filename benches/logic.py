@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -115,6 +116,8 @@ def main():
         print(f"reset_unknown_{view} = {values['reset_unknown']}")
     print(f"failures = {sum(values['failures'] for values in figures.values())}")
     print(f"reset_unknown = {sum(values['reset_unknown'] for values in figures.values())}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic.py: the Icarus runs took {used.ru_utime + used.ru_stime:.1f} s of CPU", file=sys.stderr)
     return 0
 
 

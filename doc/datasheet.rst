@@ -50,8 +50,9 @@ Pins
      - low forces the off state
    * - iref
      - in
-     - 4 uA reference current into the macro. The pin sits 0.16 to 0.22 V below vdd, which is all the headroom
-       that a source fed from vdd gets (an open item of the README)
+     - 4 uA reference current into the macro from a source referred to vdd. The pin sits 0.16 to 0.22 V below vdd,
+       so the source must hold its current with 150 mV across it. An sg13_lv PMOS mirror of w=200u l=4u delivers it
+       within 1.8% (iref_source bench)
    * - itest
      - in
      - test injection current into the macro, a pedestal of at most 1 uA plus the pattern
@@ -68,7 +69,9 @@ Operation
 A wake-up starts with `hold` low for at least 20 us after the supply and mode are set, so the loop settles the
 detector current. Raising `hold` freezes the bias, and the receiver decodes from 1 us after that edge. Mode,
 `test_en` and `atest_sel` are latched while `hold` is low and kept while it is high, so a pin change during hold takes
-effect at the next tracking phase. The tracking phase should be repeated often enough that the held current stays
+effect at the next tracking phase. The pins are asynchronous to `hold`, but each must be stable from 2 ns before the
+rising edge of `hold` to 2 ns after it, and `rst_n` must rise outside that window too. The routed logic meets this
+with about 1.9 ns to spare at the slow and fast corners (flow bench). The tracking phase should be repeated often enough that the held current stays
 within its droop figure (100 us at 85 C is the specified hold).
 
 Test mode
@@ -87,90 +90,169 @@ model adds it back. The tester predicts the RF response as follows:
   that turns the predicted current change into a baseband voltage. Switching `atest_sel` kicks the detector node and
   the baseband, which settle within about 1.5 us at ff_hot, so the step should come at least 4 us after the switch.
 
-Operating figures
------------------
+Electrical characteristics
+--------------------------
 
-Transistor-level figures at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C,
-wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs). Every figure comes from run F of the
-README (CI on commit 425819d), with det_core extracted from its layout and every other block from its schematic,
-unless the source column says otherwise. There is no model figure yet: the model bench comes with the next release.
+Minimum and maximum are taken over the three corners of the specification, tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-20 C, wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs), and typical is tt. Every figure
+comes from run G of the README, the CI run of the release, unless its source says otherwise. "Extracted" means
+det_core extracted from its layout with every other block as its schematic, "schematic" a bench without det_core,
+and "model" the Python model with its parameters from block simulations at the same corner.
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 12 12 12 30
 
    * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
+     - Min
+     - Typ
+     - Max
      - Source
    * - detector current I_c0 (target 20 uA)
-     - 20.43 uA
-     - 20.26 uA
-     - 20.68 uA
-     - decode bench, idle before the burst
+     - 20.06 uA
+     - 20.54 uA
+     - 21.01 uA
+     - model bench, lock point of the detector chain, extracted
    * - detector current change, low-power, -30 dBm
-     - 15.17 uA
-     - 25.21 uA
-     - 8.44 uA
-     - decode bench, last 10 ns of a 30 ns burst
-   * - detector current change, boosted, -50, -30, -15 dBm
-     - 1.48, 59.8, 73.7 uA
-     - 1.04, 45.1, 54.4 uA
-     - 2.01, 77.7, 96.7 uA
-     - decode bench; 0.80 to 2.34 uA at -50 dBm over five mismatch samples at tt
+     - 8.47 uA
+     - 15.10 uA
+     - 24.84 uA
+     - model bench, last 10 ns of a 30 ns burst, extracted (ff_hot is the minimum)
+   * - detector current change, boosted, -50 dBm
+     - 1.06 uA
+     - 1.52 uA
+     - 2.08 uA
+     - model bench as above (ss_cold is the minimum)
+   * - detector current change, boosted, -30 dBm
+     - 44.9 uA
+     - 59.2 uA
+     - 76.5 uA
+     - model bench as above, at the collector's ceiling
+   * - boosted sensitivity, 12 dB SNR in 1 MHz or the slicer's threshold
+     - -61.3 dBm
+     - -61.3 dBm
+     - -60.2 dBm
+     - model bench, model (the specification asks for -50 dBm)
+   * - low-power sensitivity, as above
+     - -53.1 dBm
+     - -50.7 dBm
+     - -47.0 dBm
+     - model bench, model (stretch goal -40 dBm)
+   * - model against transistors, detector current change (low-power -30, boosted -30, boosted -50 dBm)
+     -
+     - 0.38, 0.07, 0.36 dB
+     - 0.93, 0.13, 0.40 dB
+     - model bench
    * - low-power supply current, iref included
+     -
      - 55.6 uA
      -
-     -
-     - power bench (the specification sets it at tt)
+     - power bench, extracted (the specification sets it at tt)
    * - boosted power
+     -
      - 8.64 mW
      -
-     -
-     - power bench (the specification sets it at tt)
-   * - LNA-mode gain at the corner's temperature (at -20 C, 85 C)
-     - 23.1 dB (24.1, 21.7)
-     - 18.9 dB (18.9, 16.3)
-     - 27.2 dB (29.6, 27.2)
-     - lna bench
+     - power bench, extracted (the specification sets it at tt)
+   * - LNA-mode gain at the corner's temperature
+     - 18.9 dB
+     - 23.1 dB
+     - 27.2 dB
+     - lna bench, extracted; 16.3 dB at ss_cold's process and supply at 85 C
    * - LNA stage current at -20 and 85 C
-     - 1.75, 2.35 mA
      - 1.54, 2.03 mA
+     - 1.75, 2.35 mA
      - 1.98, 2.68 mA
-     - biasgen bench (stage_startup gives the same after a ramp and a mode change)
-   * - baseband gain, bandwidth, coupling corner
-     - 34.7 dB, 3.0 MHz, 5.9 kHz
-     - 37.1 dB, 2.5 MHz, 3.9 kHz
-     - 31.8 dB, 3.5 MHz, 9.7 kHz
-     - bbamp bench
+     - biasgen bench, extracted
+   * - baseband gain and bandwidth
+     - 31.8 dB, 2.5 MHz
+     - 34.7 dB, 3.0 MHz
+     - 37.1 dB, 3.5 MHz
+     - bbamp bench, schematic
+   * - transimpedance from detector current to the slicer input
+     - 488 kOhm
+     - 767 kOhm
+     - 1142 kOhm
+     - model bench, AC of the detector chain, extracted
+   * - baseband noise referred to detector current, coupling corner to 1 MHz
+     - 23.3 nA
+     - 24.6 nA
+     - 26.4 nA
+     - model bench, .noise of the detector chain in low-power mode, extracted (an estimate, because the chain is
+       clocked by hold)
    * - slicer trips at its input (up, down)
-     - 73 mV, 42 mV
-     -
-     -
-     - scratch deck of the slicer on the first cut's schematic; the slicer bench comes with the model
+     - 56.9, 32.2 mV
+     - 64.7, 33.9 mV
+     - 67.3, 38.3 mV
+     - slicer deck in the model bench, schematic
+   * - slicer hysteresis, over three mismatch samples and nominal
+     - 5.5 mV
+     - 30.8 mV
+     - 35.1 mV
+     - slicer deck in the model bench; the minimum is a mismatch sample at ff_hot
+   * - least detector current step that trips dout after hold
+     - 0.062 uA
+     - 0.088 uA
+     - 0.122 uA
+     - slicer deck in the model bench, schematic
+   * - step left at the slicer input 1 us after hold
+     - -23.4 mV
+     - -20.4 mV
+     - -14.1 mV
+     - hold_edge deck in the model bench, extracted
    * - loop lock from power-up (low-power, boosted)
-     - 13.0, 13.0 us
-     - 13.7, 13.7 us
-     - 13.0, 12.9 us
-     - startup bench
+     - 12.9 us
+     - 13.0 us
+     - 13.7 us
+     - startup bench, extracted
    * - detector current drift over 100 us of hold at 85 C
-     - 0.29%
      - 0.16%
+     - 0.29%
      - 0.53%
-     - hold bench
+     - hold bench, extracted
    * - baseband transimpedance seen at atest
+     - 234 kOhm
      - 373 kOhm
      - 560 kOhm
-     - 234 kOhm
-     - responsivity bench, 50 nA step 4 us after atest_sel falls
+     - responsivity bench, 50 nA step 4 us after atest_sel falls, extracted
    * - test-mode prediction error at -30 dBm, low-power
+     - 0.24 dB
      - 0.58 dB
      - 0.89 dB
-     - 0.24 dB
-     - responsivity bench; 0.37 to 0.95 dB over three mismatch samples at tt
+     - responsivity bench, extracted; 0.37 to 0.95 dB over three mismatch samples at tt
+   * - iref delivered by a PMOS mirror from vdd, at -20 and 85 C
+     - -1.73%
+     - -1.38, -0.47%
+     - -0.16%
+     - iref_source bench, schematic
+   * - control logic
+     - 17 cells
+     -
+     -
+     - flow bench: routed with no violation, setup and hold margins 1.90 ns at the slow and fast corners with a 5%
+       derate
 
 The results of every row at every corner, and the crossings of the ranges, are in the README and
 `doc/crossings.rst`.
+
+Detector response
+-----------------
+
+.. image:: dic_tt.png
+
+The model's detector current change against input power at tt in both modes, with transistor points of the RF path
+with the extracted core (`make model-sweep`, which also plots ss_cold and ff_hot in build/). In boosted mode the
+change stops at the collector's ceiling above about -35 dBm, where vdet falls to V_sat. The model takes the slope
+of ln(I_c) against the base voltage, the base-bias network's drop and the ceiling from DC runs, the gain to the
+base from an AC run at the carrier and the capacitance at vdet from its impedance. The records of the sweep at every
+corner are in `doc/model_records.rst`.
+
+Bias loop lock
+--------------
+
+.. image:: loop_lock.png
+
+The detector current from the supply ramp at tt in both wake modes, with the 2% band around its final value
+(`make loop-lock`).
 
 Drawn core
 ----------
@@ -198,3 +280,13 @@ extracted (wake bench in run F of the README, about 11 carrier points a cycle). 
 change through R_sh, the baseband clips, and dout stays high for the burst and the slicer's release. The dip 0.1 us
 after hold is the step that the hold edge leaves in the baseband. The plot is made by `doc/plot_wake.py` from the
 bench's waveform file (`make wake` makes the same plot in build/wake.png).
+
+Pattern through the test path
+-----------------------------
+
+.. image:: decode_tt.png
+
+The pattern 1011 injected through itest at the detector current change of a -30 dBm burst in low-power mode, at tt
+with det_core extracted (`make decode`, a single decode run of about six minutes). The baseband dips for about
+0.5 us after the hold edge and is back within 20 mV of its tracking level when the pattern starts 1 us after it.
+After each '1' the clipped baseband overshoots below its baseline, which the slicer's hysteresis rides out.

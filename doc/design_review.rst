@@ -116,8 +116,7 @@ Review of the first cut and of the revised plan
 
 The first cut was reviewed as built (cases D1 to D9), from its netlists, a whole sign-off run and short benches run
 at the crossings of the specification's ranges. The plan was then revised and read once more (cases E1 to E7).
-D4 and D7 belong to the model and the slicer bench, and E3 and E5 to the model and the logic flow, so they are not
-in this table yet. Run F is the final CI run of this round (README), and the crossings are in `doc/crossings.rst`.
+Run G is the final CI run of this round (README), and the crossings are in `doc/crossings.rst`.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +151,14 @@ in this table yet. Run F is the final CI run of this round (README), and the cro
        21.7 dB at 85 C, and at ss, 85 C, 1.08 V it is 16.3 dB (lna_gain_temp, run F); the first cut's figures were
        on the schematic core, which gives about 1.8 dB more at tt.
      - lna_gain_temp, lna_bias_startup_boost, lna_bias_startup_lna and biasgen_startup (own rows)
+   * - D4
+     - In the wake run at tt the hold edge left the baseband 17 mV below its tracking level 1 us later, so the slicer
+       needed 62 mV against its 45 mV shift.
+     - minor
+     - The model bench runs the analog level through tracking and hold at each corner (hold_edge deck) and adds the
+       step, referred to detector current by the chain's transimpedance, to the slicer's threshold before it finds
+       the sensitivity. The step is -14.1 to -23.4 mV (0.020 to 0.029 uA), against a trip of 0.062 to 0.122 uA.
+     - sens_boost and sens_lp (model bench, run G)
    * - D5
      - The detector current settled at 22.3 to 23.9 uA against 20 uA, because every weak-inversion vbn copy ran
        13% high by DIBL.
@@ -164,6 +171,13 @@ in this table yet. Run F is the final CI run of this round (README), and the cro
      - minor
      - Every sample must decode with no error.
      - decode_sens_mismatch (own row)
+   * - D7
+     - The datasheet's slicer trips came from a deck that was not in the repository.
+     - minor
+     - benches/slicer.sp drives the slicer from bb_amp's own outputs with a slow sweep for its trips and finds the
+       least detector current step that trips dout after hold by bisection. The model bench runs it at each corner
+       and on three fixed-seed mismatch samples, and the datasheet's trips (64.7 and 33.9 mV at tt) name it.
+     - model bench (upper_trip_mv, lower_trip_mv, slicer_trip_ua, run G)
    * - D8
      - The test buffer's loop gain reading the baseband was 19.7 dB at ss, 85 C, 1.08 V.
      - minor
@@ -189,11 +203,33 @@ in this table yet. Run F is the final CI run of this round (README), and the cro
        wake keeps its 300 ns burst, so it sets CI's wall time above the 30-minute aim. Every run now ends within
        its time (20 minutes, and 45 for wake); the total does not, which stands in the pending list (ci-cpu).
      - CPU table of the README (run F)
+   * - E3
+     - In boosted mode at -30 dBm the collector node collapses, so a model of Bessel response, base gain and noise
+       alone is far off, and the row hardly sees the gain.
+     - serious
+     - The model carries the collector's ceiling, taken as the largest collector current of a DC sweep of the hold
+       drive (80.2 uA at tt, with vdet at 13 mV), and the capacitance at vdet from its impedance, and integrates vdet
+       over the burst. The boosted change at -30 dBm agrees within 0.05 to 0.13 dB. The own row
+       model_agreement_boost_low compares the change at -50 dBm, where it follows the gain (0.33 to 0.40 dB). The
+       planted fault interstage_cap_side cuts the boosted base gain from 7.40 to 0.57 and moves the boosted
+       sensitivity from -60.3 to -38.0 dBm in a scratch run at tt, past its limit of -50 dBm.
+     - model_agreement_boost, model_agreement_boost_low (own row) and the fault interstage_cap_side (run G)
    * - E4
      - One MIM device may not exceed 5625 um2, and C_hold was 13456 um2 and C_base 6724 um2.
      - serious
      - C_hold is four adjacent 58 x 58 um units and C_base two.
      - DRC of the det_core configuration (run F)
+   * - E5
+     - The stock flow buffers every port (37 cells against 30), and slack of the asynchronous mode pins against
+       invented input delays means nothing.
+     - moderate
+     - The flow runs with DONT_BUFFER_PORTS on the gate netlist that the decks simulate, with no clock tree and no
+       repair, and checks that the routed cells equal it (17 cells). hold is the latches' clock. The mode pins,
+       test_en, atest_sel and the rise of rst_n are asynchronous to it and must be stable from 2 ns before its rising
+       edge to 2 ns after, a rule that the datasheet states. That window is written as input delays, so the setup
+       and hold slacks (1.90 ns each) are the margins on it. The outputs drive analog switches and carry no
+       invented output delay. The flow prints 8 timed endpoints (the four latch inputs and their resets).
+     - logic_route, logic_setup, logic_hold (flow bench, run G)
    * - E6
      - A dead temperature-tracking LNA bias would pass every row, because stage 4 is biased from the hold node.
      - moderate

@@ -145,15 +145,25 @@ The open items, each with its reason, are in `signoff/pending`.
 On a machine with the tools below, from a clone:
 
 ```
-make wake    # the main job: a real 300 ns burst at -30 dBm through the whole circuit at tt, plot in build/wake.png
-make test    # pytest of the model package and of the measurement code
+make decode  # the main job: 1011 through the test path in low-power mode at tt, plot in build/decode.png
+make test    # pytest of the model package and of the measurement and plotting code
 ```
 
-The wake run takes about half an hour of one core (31.7 minutes in run F). The first command also installs the
-Python packages of `requirements.txt`, builds the logic netlist and draws the core.
+The decode run takes about six minutes of one core (368 s on commit 82cf4c1). It first measures the detector
+current change of a 30 ns burst at -30 dBm on the analog level and then injects the pattern into the whole circuit.
+The plot shows vdet1, the baseband output that feeds the slicer and dout from the rising edge of hold to the end of
+the run (`doc/decode_tt.png`). The first command also installs the Python packages of `requirements.txt`, builds the
+logic netlist and draws the core.
 
-`make bench BENCH=decode CORNER=ss_cold` runs one bench at one corner, `make signoff` the whole sign-off, and
-`make ci` what CI runs (`.ci/run` installs the packages first and then calls `make ci`).
+| target | what it runs | CPU |
+|---|---|---|
+| `make loop-lock` | the startup bench in both wake modes at tt, plotted in build/loop_lock.png | about 1 minute |
+| `make wake` | a real 300 ns burst at -30 dBm through the whole circuit at tt, plotted in build/wake.png | about half an hour |
+| `make model-sweep` | the model bench at the three corners, then transistor points at more powers and the detector current change from -70 to -10 dBm in both modes, plotted in build/dic_*.png | about an hour, three cores |
+| `make model-halving` | the model bench at tt with every burst also at half its step | about 40 minutes |
+| `make logic-bench`, `make flow` | the logic's Icarus benches and its OpenROAD flow, in build/logic and build/flow | seconds, about a minute |
+| `make bench BENCH=decode CORNER=ss_cold` | one bench at one corner | |
+| `make signoff`, `make ci` | the whole sign-off, and what CI runs (`.ci/run` installs the packages first and then calls `make ci`) | |
 
 ## Tools
 
@@ -162,9 +172,11 @@ Python packages of `requirements.txt`, builds the logic netlist and draws the co
 | `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 with the IHP SG13G2 PDK (`PDK_ROOT`) | every simulation |
 | Yosys | synthesis of `rtl/wurx_ctrl.sv` to the kit's standard cells |
+| Icarus Verilog | the logic's self-checking bench and reset test, on the RTL and the gate netlist |
+| OpenROAD with the stock flow (`FLOW_HOME`) | places and routes the gate netlist and times it at the slow and fast corners |
 | KLayout with its Python module | draws det_core from the kit's PCells (`layout/det_core.py`) and plots it |
 | Magic and Netgen | run by signoff for the drawn core's DRC, extraction and LVS |
-| Python 3 with numpy, scipy, matplotlib and pytest | the model package `model/bugwake_model`, the measurement code `benches/post.py` and the plots |
+| Python 3 with numpy, scipy, matplotlib and pytest | the model package `model/bugwake_model`, the measurement code in `benches/` and the plots |
 
 `signoff` is a tool that the project needs and does not contain: its checks are not written, wrapped or tested
 here. `make signoff` runs `signoff run signoff/det_core.toml` and then `signoff run signoff/bugwake.toml`, and each
@@ -176,9 +188,10 @@ in `signoff/pending` with its reason, and CI prints that list.
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `lna_chain` and `wurx_top`, which wire them |
-| `rtl/`, `flow/` | the control logic and the script that maps it to a netlist of kit cells (`make logic`) |
-| `benches/` | ngspice decks, one a question, and `post.py`, which turns their waveforms into figures |
-| `model/` | the Python model `bugwake_model` |
+| `rtl/`, `tb/` | the control logic, and its reference model, self-checking bench and reset test |
+| `flow/` | the script that maps the logic to a netlist of kit cells (`make logic`), and the OpenROAD flow's settings and constraints |
+| `benches/` | ngspice decks, one a question, the command benches (`decode.py`, `model.py`, `logic.py`, `flow.py`) and `post.py`, which turns waveforms into figures |
+| `model/` | the Python model `bugwake_model`: the detector's Bessel response with its ceiling and burst, noise and sensitivity, and the test-mode prediction |
 | `layout/` | `det_core.py`, which draws the detector core, and `det_core_png.py`, which plots it (`make layout`, `make layout-png`) |
 | `signoff/` | `bugwake.toml` and `det_core.toml`, the copies of the locked limits and the pending list |
 | `tests/` | pytest tests of the project's own code, and the planted faults (`tests/faults/`) |
