@@ -159,8 +159,8 @@ logic netlist and draws the core.
 |---|---|---|
 | `make loop-lock` | the startup bench in both wake modes at tt, plotted in build/loop_lock.png | about 1 minute |
 | `make wake` | a real 300 ns burst at -30 dBm through the whole circuit at tt, plotted in build/wake.png | about half an hour |
-| `make model-sweep` | the model bench at the three corners, then transistor points at more powers and the detector current change from -70 to -10 dBm in both modes, plotted in build/dic_*.png | about an hour, three cores |
-| `make model-halving` | the model bench at tt with every burst also at half its step | about 40 minutes |
+| `make model-sweep` | the model bench at the three corners, then transistor points at more powers and the detector current change from -70 to -10 dBm in both modes, plotted in build/dic_*.png (records in `doc/model_records.rst`) | about 85 minutes on three cores, 30 minutes wall |
+| `make model-halving` | the model bench at the three corners, then the whole bench at tt again with every burst also at half its step | about 60 minutes |
 | `make logic-bench`, `make flow` | the logic's Icarus benches and its OpenROAD flow, in build/logic and build/flow | seconds, about a minute |
 | `make bench BENCH=decode CORNER=ss_cold` | one bench at one corner | |
 | `make signoff`, `make ci` | the whole sign-off, and what CI runs (`.ci/run` installs the packages first and then calls `make ci`) | |
