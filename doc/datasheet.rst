@@ -95,7 +95,7 @@ Electrical characteristics
 
 Minimum and maximum are taken over the three corners of the specification, tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs), and typical is tt. Every figure
-comes from run G of the README, the CI run of the release, unless its source says otherwise. "Extracted" means
+comes from run G of the README, the CI run of commit 4179f22, unless its source says otherwise. "Extracted" means
 det_core extracted from its layout with every other block as its schematic, "schematic" a bench without det_core,
 and "model" the Python model with its parameters from block simulations at the same corner.
 
@@ -276,7 +276,7 @@ Wake-up from a real carrier
 .. image:: wake_tt.png
 
 A 300 ns burst at -30 dBm in low-power mode, 1 us after hold, through the whole circuit at tt with det_core
-extracted (wake bench in run F of the README, about 11 carrier points a cycle). vdet1 falls by the detector current
+extracted (wake bench in run F (commit 425819d), about 11 carrier points a cycle). vdet1 falls by the detector current
 change through R_sh, the baseband clips, and dout stays high for the burst and the slicer's release. The dip 0.1 us
 after hold is the step that the hold edge leaves in the baseband. The plot is made by `doc/plot_wake.py` from the
 bench's waveform file (`make wake` makes the same plot in build/wake.png).

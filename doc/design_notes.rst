@@ -124,7 +124,7 @@ Drawn core
   (det_core configuration, commit 3b2e2e6). The extraction adds 883 fF of wiring capacitance, 622 fF of it on vss
   under the capacitor plates, 53 fF on vdet and 4.5 fF on the base. Which part costs the gain was not traced. The
   worst corner kept 21.3 dB on the bias of that commit, so no change was made; on today's temperature-tracking bias
-  the least is 18.9 dB at ss_cold, -20 C (run F of the README), against 14.
+  the least is 18.9 dB at ss_cold, -20 C (run F, commit 425819d), against 14.
 
 Model
 -----
@@ -195,8 +195,8 @@ Benches
   save before the DC sweep, so ngspice gave the last value at every point. The deck now saves it first.
 - **Time-outs eased instead of runs cut.** When the extracted core made decode's boosted -15 dBm runs and wake
   slower, their time-outs were raised from 20 to 30 and from 45 to 90 minutes (commit da64c33), which eased the
-  time a run may take. They are back at 20 and 45. decode's runs then fitted (13.5 minutes at most in run F of the
-  README); wake took 46.6 minutes at trtol 1 (CI run of commit 1ac5a04) and runs its burst at trtol 3 now, about
+  time a run may take. They are back at 20 and 45. decode's runs then fitted (13.5 minutes at most in run F, commit
+  425819d); wake took 46.6 minutes at trtol 1 (CI run of commit 1ac5a04) and runs its burst at trtol 3 now, about
   11 points a cycle, 31.7 minutes in run F.
 - **Wake plot on the old vector names.** When wurx_top was split into wurx_analog and the logic, the wake deck's
   vectors became v(xdut.xanalog.vdet1) and so on, but doc/plot_wake.py still read v(xdut.vdet1), so `make wake`
@@ -217,9 +217,9 @@ Benches
   output at t_read kicks vdet1 by about 1.6 mV and the baseband output by about 18 mV at ff_hot, and they settle
   within about 1.5 us, while the step came 1 us after the read (scratch copy of the test side at ff_hot). With the
   step 4 us after the read the same copy gave 234 kOhm; a 500 nA step moved vdet1 by 6.6 mV, as R_sh at bcs
-  predicts. The bench now waits 4 us, and the datasheet asks the tester to do the same; run F of the README then gave
-  373, 560 and 234 kOhm at tt, ss_cold and ff_hot. The judged figure,
-  error_db, uses the held-bias reading before t_read and does not change.
+  predicts. The bench now waits 4 us, and the datasheet asks the tester to do the same. Run F (commit 425819d)
+  then gave 373, 560 and 234 kOhm at tt, ss_cold and ff_hot. The judged figure, error_db, uses the held-bias
+  reading before t_read and does not change.
 - **Bias table from a mismatched fixture.** The responsivity bench took its held-bias table from a second det_core
   in the same deck, which drew its own sample of the kit's 10% npn area mismatch, so responsivity_lp_mismatch
   counted the area spread twice and sample 2 read 2.11 dB against its 2 dB (CI run of commit da64c33; 1.53 dB of it
@@ -258,9 +258,9 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **CI time.** The whole CI run took 262 CPU-minutes against 200 (run F of the README). Every run now ends within
-  its time: decode's longest took 13.5 minutes against 20 and wake 31.7 against 45. The total stands in the pending
-  list.
+- **CI time.** The whole CI run took 304 CPU-minutes against 200 (run G of the README), 262 before the model, logic
+  and flow benches (run F). Every run ends within its time: decode's longest took 13.7 minutes against 20, a model
+  run 10.8 and wake 28.6 against 45. The total stands in the pending list.
 
 Closed findings
 ---------------

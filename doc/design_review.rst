@@ -135,12 +135,12 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
        step moves the carrier figure by about 0.2 dB or less in each mode (`make convergence`). wake's burst runs
        at trtol 3, about 11 points a cycle. The extracted core made every step dearer, so the budget is still
        missed and stands in the pending list (ci-cpu).
-     - CPU table of the README (run F)
+     - CPU table of the README (run G)
    * - D2
      - The beta helper of bias_gen had 34 deg of phase margin at ff, -20 C, 1.32 V.
      - serious
      - A 2 kOhm rppd in series with the 4 pF compensation capacitor adds a zero near 20 MHz. The least margin is
-       78.7 deg, at ff, 1.32 V, -20 C with bcs passives (biasgen_stability_temp at ff_hot, run F).
+       78.7 deg, at ff, 1.32 V, -20 C with bcs passives (biasgen_stability_temp at ff_hot, run G).
      - biasgen_stability and biasgen_stability_temp (own row, -20 and 85 C at every corner)
    * - D3
      - LNA-mode gain fell from 27.8 dB at -20 C to 21.1 dB at 85 C at tt, and to 16.8 dB at ss, 85 C, 1.08 V, because
@@ -148,7 +148,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
      - moderate
      - A delta-V_BE core sets the beta helper's target, so the stage current rises with absolute temperature (1.75,
        2.03 and 2.35 mA at -20, 27 and 85 C at tt). On the extracted core the gain at tt is 24.1 dB at -20 C and
-       21.7 dB at 85 C, and at ss, 85 C, 1.08 V it is 16.3 dB (lna_gain_temp, run F); the first cut's figures were
+       21.7 dB at 85 C, and at ss, 85 C, 1.08 V it is 16.3 dB (lna_gain_temp, run G); the first cut's figures were
        on the schematic core, which gives about 1.8 dB more at tt.
      - lna_gain_temp, lna_bias_startup_boost, lna_bias_startup_lna and biasgen_startup (own rows)
    * - D4
@@ -164,7 +164,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
        13% high by DIBL.
      - minor
      - Three of the four vbn reference units sit under a cascode like the replica switch, so their drains sit where
-       the copies' drains sit. I_c0 is 20.3 to 20.7 uA at the three corners (decode bench, run F).
+       the copies' drains sit. I_c0 is 20.3 to 20.7 uA at the three corners (decode bench, run G).
      - startup (ic_final_ua), detector_current_spread (own row)
    * - D6
      - decode_sens_mismatch allowed a mean of 0.2 errors though every sample decoded.
@@ -202,7 +202,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
      - At most 200 CPU-minutes with the planted faults, every run within 20 minutes except wake, which may take 45.
        wake keeps its 300 ns burst, so it sets CI's wall time above the 30-minute aim. Every run now ends within
        its time (20 minutes, and 45 for wake); the total does not, which stands in the pending list (ci-cpu).
-     - CPU table of the README (run F)
+     - CPU table of the README (run G)
    * - E3
      - In boosted mode at -30 dBm the collector node collapses, so a model of Bessel response, base gain and noise
        alone is far off, and the row hardly sees the gain.
@@ -218,7 +218,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
      - One MIM device may not exceed 5625 um2, and C_hold was 13456 um2 and C_base 6724 um2.
      - serious
      - C_hold is four adjacent 58 x 58 um units and C_base two.
-     - DRC of the det_core configuration (run F)
+     - DRC of the det_core configuration (run G)
    * - E5
      - The stock flow buffers every port (37 cells against 30), and slack of the asynchronous mode pins against
        invented input delays means nothing.
@@ -241,4 +241,4 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
        detector current.
      - moderate
      - They stay. det_core had no estimated loads inside it, so the extraction adds to the schematic's loads.
-     - lna, decode (run F)
+     - lna, decode (run G)
