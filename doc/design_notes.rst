@@ -103,9 +103,10 @@ Baseband and slicer
   capacitors, gives 64.7 and 33.9 mV at tt where the first cut's scratch deck gave 73 and 42 mV. The datasheet now
   takes the bench's figures.
 - **Hysteresis under mismatch.** Over five fixed-seed samples at tt the hysteresis ran from 10.9 to 32.6 mV against
-  30.8 mV nominal (slicer deck by hand with the mismatch sections). The cross-coupled pair sets that spread. The
-  trip referred to detector current moved by at most 0.007 uA, so decoding is not at risk, but a sample with
-  11 mV of hysteresis releases early on a noisy '1'. Not fixed in this cut.
+  30.8 mV nominal (slicer deck by hand with the mismatch sections), and in run G the model bench's three samples
+  at ff_hot reached 5.5 mV against 18.5 mV nominal. The cross-coupled pair sets that spread. The trip referred to
+  detector current moved by at most 0.008 uA, so decoding is not at risk, but a sample with so little hysteresis
+  releases early on a noisy '1'. Not fixed in this cut.
 - **Slicer bench pulled by test_path.** With test_path's vbase1 input tied to vss in the first slicer bench, vbbp fell
   by 1.3 mV/us at ff_hot through test_path's open mux switch. The bench now holds vbase1 at a V_BE, where the
   follower holds it in the circuit. On the analog level 100 us of hold at ff_hot shows no such drift.
