@@ -16,16 +16,6 @@ xw_vb_lna vb_lna vss cparasitic c=60f
 
 * STAGE BASE FEEDS
 * All four stages amplify, as in LNA mode. Collectors reach vdd through their load coils.
-.subckt detector_load vb_lna vdd vss
-xstage c b vdet vrep vss vss vhold vbase vb_lna vss vdd vss vss vdd vdd vss det_core
-xcoil vdet c coil l=300p
-xw_b b vss cparasitic c=50f
-.ends detector_load
-.subckt amplifier_load vb_lna vdd vss
-xstage c b vb_lna vdd vdd vss lna_stage
-xcoil vdd c coil l=300p
-xw_b b vss cparasitic c=50f
-.ends amplifier_load
 xstage1 vb_lna vdd vss detector_load
 xstage2 vb_lna vdd vss amplifier_load
 xstage3 vb_lna vdd vss amplifier_load

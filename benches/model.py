@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
-from decode import corner_deck, simulate  # noqa: E402
-from post import MeasureError, read_table, run_folder  # noqa: E402
+from post import MeasureError, read_table, run_folder, vdd  # noqa: E402
+from spice_run import corner_deck, signoff_inputs, simulate  # noqa: E402
 from bugwake_model import Stage, band_noise, burst_change, change_error_db, sensitivity  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -105,15 +105,15 @@ def hold_edge_current(step_mv, transimpedance):
 
 
 # RUNS
-def stage_parameters(folder, header, netlist, mode, vdd):
+def stage_parameters(folder, header, netlist, mode, supply):
     work = os.path.join(folder, f"stage_{MODES[mode]}")
     os.makedirs(work, exist_ok=True)
     deck = corner_deck(os.path.join(BENCHES, "model_stage.sp"), header, netlist, {"rx_mode": mode})
     figures = simulate(work, "model_stage", deck, STAGE_FIGURES, tag="model.py")
-    return read_stage(work, figures, vdd)
+    return read_stage(work, figures, supply)
 
 
-def read_stage(work, figures, vdd):
+def read_stage(work, figures, supply):
     """The stage, the baseband transimpedance, the noise band's lower end and the baseband noise of one run."""
     sweep = read_table(os.path.join(work, "model_sweep.txt"))
     impedance = read_table(os.path.join(work, "model_impedance.txt"))
@@ -129,9 +129,9 @@ def read_stage(work, figures, vdd):
         feed_ohm=(figures["vfeed0"] - figures["vb0"]) / ib0,
         base_gain=figures["base_gain"],
         ceiling_amps=float(np.max(sweep["ic_sweep"])),
-        shunt_ohm=(vdd - figures["vdet0"]) / ic0,
+        shunt_ohm=(supply - figures["vdet0"]) / ic0,
         vdet_farads=vdet_capacitance(freq, impedance["z_vdet"]),
-        vdd=vdd,
+        vdd=supply,
     )
     transimpedance = float(np.max(impedance["z_baseband"]))
     # The band starts at the coupling high-pass, below which the chain passes no signal.
@@ -182,14 +182,8 @@ def main():
     options = parser.parse_args()
 
     folder = run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set") from None
+    header, netlist = signoff_inputs()
+    supply = vdd()
 
     # SLICER
     nominal, samples = slicer_runs(folder, header, netlist)
@@ -204,7 +198,8 @@ def main():
     }
 
     for mode, tag in MODES.items():
-        stage, figures, transimpedance, f_low, baseband_noise = stage_parameters(folder, header, netlist, mode, vdd)
+        stage, figures, transimpedance, f_low, baseband_noise = stage_parameters(folder, header, netlist, mode,
+                                                                                 supply)
         hold = hold_edge_step(folder, header, netlist, mode)
         needed = threshold + offset + hold_edge_current(hold["hold_step_mv"], transimpedance)
         noise_point, slicer_point, sens = sensitivity(stage, baseband_noise, figures["base_noise"], needed)

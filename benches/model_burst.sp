@@ -13,8 +13,8 @@ bugwake model: detector current change of carrier bursts at the lock point in on
 .csparam amp_low=amp_low
 
 * DETECTOR CHAIN
-* The baseband is left off, because its load on vdet moved the low-power change by 0.01% and cost a third of
-* the run. The slicer's and baseband's nodes are tied down instead of floating.
+* The baseband and slicer are left off, because their load on vdet moved the low-power change by 0.01% and cost
+* a third of the run.
 vdd vdd 0 {vdd}
 vhold_drive hold_drive 0 {drive}
 xchain rfin vdet1 vrep1 vdet4 vrep4 hold_drive vbn vbp sel4 wake trk_bb vdd detector_chain rx_mode={rx_mode}

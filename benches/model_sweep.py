@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from decode import check_log  # noqa: E402
+from spice_run import check_log  # noqa: E402
 from model import MODES, PIN_HIGH, PIN_LOW, STAGE_FIGURES, bursts, read_stage  # noqa: E402
 from post import MeasureError  # noqa: E402
 from bugwake_model import burst_change, change_error_db  # noqa: E402
@@ -32,7 +32,8 @@ def corner_points(run, corner, vdd, bound_points):
             rows.append((tag, p_dbm, burst_change(stage, p_dbm) * 1e6, "model"))
 
         with open(os.path.join(run, "command.log"), errors="replace") as handle:
-            printed = check_log(handle.read(), [f"dic_tran_{tag}_ua"] + (["dic_tran_boost_low_ua"] if mode == 2 else []))
+            needed = [f"dic_tran_{tag}_ua"] + (["dic_tran_boost_low_ua"] if mode == 2 else [])
+            printed = check_log(handle.read(), needed)
         measured = [(PIN_HIGH, printed[f"dic_tran_{tag}_ua"])]
         if mode == 2:
             measured.append((PIN_LOW, printed["dic_tran_boost_low_ua"]))

@@ -87,3 +87,17 @@ xasel asel_src asel pin_drive
 xen_bias bias_src en_bias pin_drive
 xen_lna amp1_src en_lna pin_drive
 .ends control_nets
+
+* STAGE BASE FEEDS
+* Loads of vb_lna for benches of the bias generator alone: a detecting core and an amplifying stage, each with its
+* collector coil and base wire.
+.subckt detector_load vb_lna vdd vss
+xstage c b vdet vrep vss vss vhold vbase vb_lna vss vdd vss vss vdd vdd vss det_core
+xcoil vdet c coil l=300p
+xw_b b vss cparasitic c=50f
+.ends detector_load
+.subckt amplifier_load vb_lna vdd vss
+xstage c b vb_lna vdd vdd vss lna_stage
+xcoil vdd c coil l=300p
+xw_b b vss cparasitic c=50f
+.ends amplifier_load

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import decode  # noqa: E402
 import post  # noqa: E402
+import spice_run  # noqa: E402
 
 VDD = 1.2
 T_HOLD = 25e-6
@@ -139,10 +140,11 @@ def test_corner_deck_sets_the_corner_last(tmp_path):
     source.write_text("title line\n.include circuits/lna_chain.sp\n.param rx_mode=1 step=0\n.end\n")
     header = tmp_path / "header.spice"
     header.write_text(".lib models.lib mos_tt\n.param vdd=1.08\n.param rx_mode=2.0\n")
-    lines = decode.corner_deck(str(source), str(header), "cells.spice", {"step": 2e-6}).splitlines()
+    lines = spice_run.corner_deck(str(source), str(header), "cells.spice", {"step": 2e-6}).splitlines()
     assert lines[0] == "title line"
     assert lines[1] == f'.include "{header}"'
-    assert lines[3] == f".include {os.path.join(decode.ROOT, 'circuits/lna_chain.sp')}"
+    assert lines[2] == f'.include "{os.path.abspath("cells.spice")}"'
+    assert lines[3] == f".include {os.path.join(spice_run.ROOT, 'circuits/lna_chain.sp')}"
     assert lines.index(".param rx_mode=2.0") > lines.index(".param rx_mode=1 step=0")
     assert lines.index(".param step=2e-06") > lines.index(".param rx_mode=2.0")
     assert lines[-1] == ".end" and lines.count(".end") == 1
@@ -150,7 +152,7 @@ def test_corner_deck_sets_the_corner_last(tmp_path):
 
 def test_log_gives_the_last_value():
     text = "dic_ua = 3.1\nNo. of Data Rows : 20\ndic_ua = 4.2\n"
-    assert decode.check_log(text, ["dic_ua"]) == {"dic_ua": 4.2}
+    assert spice_run.check_log(text, ["dic_ua"]) == {"dic_ua": 4.2}
 
 
 @pytest.mark.parametrize("text", [
@@ -164,4 +166,4 @@ def test_log_gives_the_last_value():
 ])
 def test_bad_log_fails(text):
     with pytest.raises(post.MeasureError):
-        decode.check_log(text, ["dic_ua"])
+        spice_run.check_log(text, ["dic_ua"])

@@ -1,5 +1,6 @@
-"""The responsivity bench draws its bias table from a copy of det_core's detecting npn and base resistor, which
-must stay the devices that det_core holds."""
+"""The responsivity bench draws its bias table from a copy of det_core's detecting npn and base resistor, and the
+slicer bench drives bb_amp from a copy of its shunt, replica and decoupling. Each copy must stay the device that
+det_core holds."""
 import os
 import re
 
@@ -29,3 +30,15 @@ def test_fixture_base_resistor_is_r_b():
     assert core.split()[4] == fixture.split()[4]
     for key in ("w", "l", "b"):
         assert params(core)[key] == params(fixture)[key]
+
+
+# SLICER BENCH
+COPIED = ["xrshunt1", "xrshunt2", "xcdecouple", "xcrep"] + [f"xrrep{unit}" for unit in range(1, 21)]
+
+
+def test_slicer_bench_shunts_match_det_core():
+    for name in COPIED:
+        core, copy = line("circuits/det_core.sp", name), line("benches/slicer.sp", name)
+        model = 3 if name.startswith("xc") else 4
+        assert core.split()[model] == copy.split()[model], name
+        assert params(core) == params(copy), name

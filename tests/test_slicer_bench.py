@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from decode import check_log  # noqa: E402
+from spice_run import check_log  # noqa: E402
 from post import MeasureError  # noqa: E402
 
 DECK = ROOT / "benches" / "slicer.sp"

@@ -211,7 +211,7 @@ in `signoff/pending` with its reason, and CI prints that list.
 | `circuits/` | one hand-written SPICE subcircuit a block, and `lna_chain` and `wurx_top`, which wire them |
 | `rtl/`, `tb/` | the control logic, and its reference model, self-checking bench and reset test |
 | `flow/` | the script that maps the logic to a netlist of kit cells (`make logic`), and the OpenROAD flow's settings and constraints |
-| `benches/` | ngspice decks, one a question, the command benches (`decode.py`, `model.py`, `logic.py`, `flow.py`) and `post.py`, which turns waveforms into figures |
+| `benches/` | ngspice decks, one a question, the command benches (`decode.py`, `model.py`, `logic.py`, `flow.py`), `spice_run.py`, which runs their corner decks in ngspice, and `post.py`, which turns waveforms into figures |
 | `model/` | the Python model `bugwake_model`: the detector's Bessel response with its ceiling and burst, noise and sensitivity, and the test-mode prediction |
 | `layout/` | `det_core.py`, which draws the detector core, and `det_core_png.py`, which plots it (`make layout`, `make layout-png`) |
 | `signoff/` | `bugwake.toml` and `det_core.toml`, the copies of the locked limits and the pending list |
