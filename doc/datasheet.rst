@@ -95,7 +95,7 @@ Electrical characteristics
 
 Minimum and maximum are taken over the three corners of the specification, tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs), and typical is tt. Every figure
-comes from run G of the README, the CI run of commit 4179f22, unless its source says otherwise. "Extracted" means
+comes from run H of the README, the CI run of commit 289d3f2, unless its source says otherwise. "Extracted" means
 det_core extracted from its layout with every other block as its schematic, "schematic" a bench without det_core,
 and "model" the Python model with its parameters from block simulations at the same corner.
 

@@ -103,9 +103,9 @@ Baseband and slicer
   capacitors, gives 64.7 and 33.9 mV at tt where the first cut's scratch deck gave 73 and 42 mV. The datasheet now
   takes the bench's figures.
 - **Hysteresis under mismatch.** Over five fixed-seed samples at tt the hysteresis ran from 10.9 to 32.6 mV against
-  30.8 mV nominal (slicer deck by hand with the mismatch sections), and in run G the model bench's three samples
-  at ff_hot reached 5.5 mV against 18.5 mV nominal. The cross-coupled pair sets that spread. The trip referred to
-  detector current moved by at most 0.008 uA, so decoding is not at risk, but a sample with so little hysteresis
+  30.8 mV nominal (slicer deck by hand with the mismatch sections), and in runs G and H the model bench's three
+  samples at ff_hot reached 5.5 mV against 18.5 mV nominal. The cross-coupled pair sets that spread. The trip referred
+  to detector current moved by at most 0.008 uA, so decoding is not at risk, but a sample with so little hysteresis
   releases early on a noisy '1'. Not fixed in this cut.
 - **Slicer bench pulled by test_path.** With test_path's vbase1 input tied to vss in the first slicer bench, vbbp fell
   by 1.3 mV/us at ff_hot through test_path's open mux switch. The bench now holds vbase1 at a V_BE, where the
@@ -231,6 +231,14 @@ Benches
   the error at tt went from 0.07 to 0.58 dB, and the three samples read 0.37 to 0.95 dB (`signoff sim
   signoff/bugwake.toml responsivity --corner tt --samples 3`).
 
+- **Model runs outside signoff.** `benches/model.py --halved`, run by hand on a relative SIGNOFF_DIR, stopped at
+  its first deck, because ngspice ran in the run folder and was handed the deck's path relative to the project.
+  Run again, it loaded none of the kit's compiled models, because signoff points ngspice at its init file through
+  SPICE_USERINIT_DIR. The shared runner (benches/spice_run.py) now hands ngspice absolute paths, and the make
+  targets set SPICE_USERINIT_DIR to the init file that `signoff sim` leaves. A `signoff sim` of one corner also
+  empties the bench's folder, which lost the tt run that the halving read, so make model-corners runs the three
+  corners in one call.
+
 Bad inputs
 ----------
 
@@ -259,9 +267,9 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **CI time.** The whole CI run took 304 CPU-minutes against 200 (run G of the README), 262 before the model, logic
-  and flow benches (run F). Every run ends within its time: decode's longest took 13.7 minutes against 20, a model
-  run 10.8 and wake 28.6 against 45. The total stands in the pending list.
+- **CI time.** The whole CI run took 325 CPU-minutes against 200 (run H of the README; 304 in run G), 262 before
+  the model, logic and flow benches (run F). Every run ends within its time: decode's longest took 13.6 minutes
+  against 20, a model run 11.4 and wake 32.6 against 45. The total stands in the pending list.
 
 Closed findings
 ---------------

@@ -116,7 +116,7 @@ Review of the first cut and of the revised plan
 
 The first cut was reviewed as built (cases D1 to D9), from its netlists, a whole sign-off run and short benches run
 at the crossings of the specification's ranges. The plan was then revised and read once more (cases E1 to E7).
-Run G is the final CI run of this round (README), and the crossings are in `doc/crossings.rst`.
+Run H is the final CI run of this round (README), and the crossings are in `doc/crossings.rst`.
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +135,12 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
        step moves the carrier figure by about 0.2 dB or less in each mode (`make convergence`). wake's burst runs
        at trtol 3, about 11 points a cycle. The extracted core made every step dearer, so the budget is still
        missed and stands in the pending list (ci-cpu).
-     - CPU table of the README (run G)
+     - CPU table of the README (run H)
    * - D2
      - The beta helper of bias_gen had 34 deg of phase margin at ff, -20 C, 1.32 V.
      - serious
      - A 2 kOhm rppd in series with the 4 pF compensation capacitor adds a zero near 20 MHz. The least margin is
-       78.7 deg, at ff, 1.32 V, -20 C with bcs passives (biasgen_stability_temp at ff_hot, run G).
+       78.7 deg, at ff, 1.32 V, -20 C with bcs passives (biasgen_stability_temp at ff_hot, run H).
      - biasgen_stability and biasgen_stability_temp (own row, -20 and 85 C at every corner)
    * - D3
      - LNA-mode gain fell from 27.8 dB at -20 C to 21.1 dB at 85 C at tt, and to 16.8 dB at ss, 85 C, 1.08 V, because
@@ -148,7 +148,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
      - moderate
      - A delta-V_BE core sets the beta helper's target, so the stage current rises with absolute temperature (1.75,
        2.03 and 2.35 mA at -20, 27 and 85 C at tt). On the extracted core the gain at tt is 24.1 dB at -20 C and
-       21.7 dB at 85 C, and at ss, 85 C, 1.08 V it is 16.3 dB (lna_gain_temp, run G); the first cut's figures were
+       21.7 dB at 85 C, and at ss, 85 C, 1.08 V it is 16.3 dB (lna_gain_temp, run H); the first cut's figures were
        on the schematic core, which gives about 1.8 dB more at tt.
      - lna_gain_temp, lna_bias_startup_boost, lna_bias_startup_lna and biasgen_startup (own rows)
    * - D4
@@ -158,13 +158,13 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
      - The model bench runs the analog level through tracking and hold at each corner (hold_edge deck) and adds the
        step, referred to detector current by the chain's transimpedance, to the slicer's threshold before it finds
        the sensitivity. The step is -14.1 to -23.4 mV (0.020 to 0.029 uA), against a trip of 0.062 to 0.122 uA.
-     - sens_boost and sens_lp (model bench, run G)
+     - sens_boost and sens_lp (model bench, run H)
    * - D5
      - The detector current settled at 22.3 to 23.9 uA against 20 uA, because every weak-inversion vbn copy ran
        13% high by DIBL.
      - minor
      - Three of the four vbn reference units sit under a cascode like the replica switch, so their drains sit where
-       the copies' drains sit. I_c0 is 20.3 to 20.7 uA at the three corners (decode bench, run G).
+       the copies' drains sit. I_c0 is 20.3 to 20.7 uA at the three corners (decode bench, run H).
      - startup (ic_final_ua), detector_current_spread (own row)
    * - D6
      - decode_sens_mismatch allowed a mean of 0.2 errors though every sample decoded.
@@ -177,7 +177,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
      - benches/slicer.sp drives the slicer from bb_amp's own outputs with a slow sweep for its trips and finds the
        least detector current step that trips dout after hold by bisection. The model bench runs it at each corner
        and on three fixed-seed mismatch samples, and the datasheet's trips (64.7 and 33.9 mV at tt) name it.
-     - model bench (upper_trip_mv, lower_trip_mv, slicer_trip_ua, run G)
+     - model bench (upper_trip_mv, lower_trip_mv, slicer_trip_ua, run H)
    * - D8
      - The test buffer's loop gain reading the baseband was 19.7 dB at ss, 85 C, 1.08 V.
      - minor
@@ -202,7 +202,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
      - At most 200 CPU-minutes with the planted faults, every run within 20 minutes except wake, which may take 45.
        wake keeps its 300 ns burst, so it sets CI's wall time above the 30-minute aim. Every run now ends within
        its time (20 minutes, and 45 for wake); the total does not, which stands in the pending list (ci-cpu).
-     - CPU table of the README (run G)
+     - CPU table of the README (run H)
    * - E3
      - In boosted mode at -30 dBm the collector node collapses, so a model of Bessel response, base gain and noise
        alone is far off, and the row hardly sees the gain.
@@ -213,12 +213,12 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
        model_agreement_boost_low compares the change at -50 dBm, where it follows the gain (0.33 to 0.40 dB). The
        planted fault interstage_cap_side cuts the boosted base gain from 7.40 to 0.57 and moves the boosted
        sensitivity from -60.3 to -38.0 dBm in a scratch run at tt, past its limit of -50 dBm.
-     - model_agreement_boost, model_agreement_boost_low (own row) and the fault interstage_cap_side (run G)
+     - model_agreement_boost, model_agreement_boost_low (own row) and the fault interstage_cap_side (run H)
    * - E4
      - One MIM device may not exceed 5625 um2, and C_hold was 13456 um2 and C_base 6724 um2.
      - serious
      - C_hold is four adjacent 58 x 58 um units and C_base two.
-     - DRC of the det_core configuration (run G)
+     - DRC of the det_core configuration (run H)
    * - E5
      - The stock flow buffers every port (37 cells against 30), and slack of the asynchronous mode pins against
        invented input delays means nothing.
@@ -229,7 +229,7 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
        edge to 2 ns after, a rule that the datasheet states. That window is written as input delays, so the setup
        and hold slacks (1.90 ns each) are the margins on it. The outputs drive analog switches and carry no
        invented output delay. The flow prints 8 timed endpoints (the four latch inputs and their resets).
-     - logic_route, logic_setup, logic_hold (flow bench, run G)
+     - logic_route, logic_setup, logic_hold (flow bench, run H)
    * - E6
      - A dead temperature-tracking LNA bias would pass every row, because stage 4 is biased from the hold node.
      - moderate
@@ -241,4 +241,4 @@ Run G is the final CI run of this round (README), and the crossings are in `doc/
        detector current.
      - moderate
      - They stay. det_core had no estimated loads inside it, so the extraction adds to the schematic's loads.
-     - lna, decode (run G)
+     - lna, decode (run H)

@@ -35,7 +35,7 @@ during hold takes effect at the next tracking phase.
 
 ## Results
 
-Run G is `.ci/run` on a clean clone of commit 4179f22 with an empty HOME: pytest (191 tests passed) and both
+Run H is `.ci/run` on a clean clone of commit 289d3f2 with an empty HOME: pytest (176 tests passed) and both
 configurations of `signoff run`, with their planted faults, on this 8-core machine with nothing else running. The
 netlist column says what each row simulated. "extracted core": det_core, the cell of stages 1 and 4, is its drawn
 layout extracted by Magic with capacitance only (each run's `cells.spice` says so), every other block is its
@@ -45,10 +45,11 @@ det_core in the bench. "model, extracted core": a figure of the Python model, wh
 simulations with the extracted core at the same corner, or the model against those transistors. "RTL and gate
 netlist" and "routed cells": the logic's Icarus benches and its OpenROAD flow, which run once. The mismatch rows run
 fixed-seed samples at tt, and the rows with temperatures run at them at each corner. Figures are copied from run
-G's `build/signoff/*/spec/values.csv`. The rows that run F (commit 425819d) also had gave the same figures. The
-commits after 4179f22 change only these records (README, `doc/` and the reasons in `signoff/pending`).
+H's `build/signoff/*/spec/values.csv`. Run G (commit 4179f22, before the review's mends) gave the same figures and
+verdicts, and so did run F (commit 425819d) for the rows that it had. The commits after 289d3f2 change only these
+records (README, `doc/` and the reasons in `signoff/pending`).
 
-### det_core configuration (`signoff/det_core.toml`): SIGNOFF PASS in run G
+### det_core configuration (`signoff/det_core.toml`): SIGNOFF PASS in run H
 
 | check | result |
 |---|---|
@@ -59,7 +60,7 @@ commits after 4179f22 change only these records (README, `doc/` and the reasons 
 | faults | replica_link_via (the Metal3 links of the replica resistor keep one Via2 each, so R_rep is cut in three; built by `make layout`) is caught by LVS |
 | area | 259.4 x 227.1 um, 58927 um2 |
 
-### bugwake configuration (`signoff/bugwake.toml`): SIGNOFF PASS in run G
+### bugwake configuration (`signoff/bugwake.toml`): SIGNOFF PASS in run H
 
 All 40 spec items passed, and so did the lock and the three planted faults. signoff notes that the benches
 bad_inputs, convergence, slicer and hold_edge ran in no row; the model bench runs the slicer and hold_edge decks
@@ -67,47 +68,47 @@ itself, and the datasheet's slicer and hold-edge figures come from it.
 
 | row | bench | netlist | limit | tt | ss_cold | ff_hot | values | status |
 |---|---|---|---|---|---|---|---|---|
-| lna_gain | lna | extracted core | at least 14 dB | 23.08 | 18.88 | 27.19 |  | met (run G) |
-| lna_stability | lna | extracted core | mu at least 1 | 2.20 | 2.05 | 2.38 |  | met (run G) |
-| decode_lp | decode | extracted core | 0 errors | 0 | 0 | 0 |  | met (run G) |
-| decode_boost | decode | extracted core | 0 errors | 0, 0 | 0, 0 | 0, 0 | -30, -15 dBm | met (run G) |
-| decode_sens | decode | extracted core | 0 errors | 0 | 0 | 0 |  | met (run G) |
-| decode_lp_mismatch | decode | extracted core | 0 errors in each of 5 samples | 0, 0, 0, 0, 0 |  |  |  | met (run G) |
-| hold_droop | hold | extracted core | at most 10% | 0.290, 0.290 | 0.163, 0.163 | 0.525, 0.525 | low-power, boosted; 85 C | met (run G) |
-| idd_lp | power | extracted core | at most 100 uA | 55.58 |  |  |  | met (run G) |
-| power_boost | power | extracted core | at most 24 mW | 8.64 |  |  |  | met (run G) |
-| responsivity_lp | responsivity | extracted core | at most 2 dB | 0.580 | 0.886 | 0.237 |  | met (run G) |
-| wake_rf | wake | extracted core | 0 errors | 0 |  |  |  | met (run G) |
-| loop_stability | loop | extracted core | at least 45 deg | 62.99, 63.00 | 78.06, 78.04 | 60.10, 60.12 | low-power, boosted | met (run G) |
-| bbamp_stability | bbamp | schematic | at least 45 deg | 80.92 | 82.64 | 78.69 |  | met (run G) |
-| atest_stability | atest | schematic | at least 45 deg | 71.46, 71.41 | 73.72, 74.21 | 68.00, 68.54 | atest_sel 0, 1 | met (run G) |
-| biasgen_stability | biasgen | extracted core | at least 45 deg | 96.95 | 103.3 | 92.75 |  | met (run G) |
-| loop_startup | startup | extracted core | at most 20 us | 13.03, 12.97 | 13.70, 13.71 | 12.98, 12.91 | low-power, boosted | met (run G) |
-| lna_stability_boost (own) | lna | extracted core | mu at least 1 | 1.80 | 1.70 | 1.93 |  | met (run G) |
-| interstage_stability_boost (own) | interstage | extracted core | at least 0 ohm | 4.29 | 4.30 | 4.28 |  | met (run G) |
-| decode_sens_mismatch (own) | decode | extracted core | 0 errors in each of 5 samples | 0, 0, 0, 0, 0 |  |  |  | met (run G) |
-| responsivity_lp_mismatch (own) | responsivity | extracted core | at most 2 dB in each of 3 samples | 0.366, 0.651, 0.948 |  |  |  | met (run G) |
-| detector_current_spread (own) | startup | extracted core | sigma/mean at most 0.1 over 5 samples | 0.054, 0.028 |  |  | low-power, boosted | met (run G) |
-| atest_gain (own) | atest | schematic | at least 40 dB | 64.23, 64.33 | 64.46, 64.73 | 63.67, 62.51 | atest_sel 0, 1 | met (run G) |
-| atest_gain_hot_low (own) | atest | schematic | at least 40 dB |  | 61.80, 61.95 |  | atest_sel 0, 1; ss at 85 C | met (run G) |
-| biasgen_stability_temp (own) | biasgen | extracted core | at least 45 deg | 89.19, 99.95 | 103.3, 100.6 | 78.71, 92.75 | -20, 85 C | met (run G) |
-| biasgen_ptat_loop (own) | biasgen | extracted core | at most 0.5 | 0.324, 0.324 | 0.326, 0.325 | 0.323, 0.323 | -20, 85 C | met (run G) |
-| biasgen_startup (own) | biasgen | extracted core | at most 2% | 1.6e-04, 2.6e-04 | 1.8e-04, 2.2e-04 | 1.3e-05, 1.7e-04 | -20, 85 C | met (run G) |
-| biasgen_stage_current (own) | biasgen | extracted core | at least 1.2 mA | 1.75, 2.35 | 1.54, 2.03 | 1.98, 2.68 | -20, 85 C | met (run G) |
-| lna_gain_temp (own) | lna | extracted core | at least 14 dB | 24.05, 21.71 | 18.88, 16.34 | 29.64, 27.19 | -20, 85 C | met (run G) |
-| lna_bias_startup_boost (own) | stage_startup | extracted core | 1 to 4 mA | 1.75, 1.75, 2.37, 2.37 | 1.55, 1.55, 2.06, 2.06 | 1.98, 1.98, 2.69, 2.69 | -20 C after the ramp and the mode change, then 85 C | met (run G) |
-| lna_bias_startup_lna (own) | stage_startup | extracted core | 1 to 4 mA | 1.75, 2.35 | 1.54, 2.03 | 1.97, 2.68 | -20, 85 C; the ramp and the mode change gave the same value | met (run G) |
-| sens_boost | model | model, extracted core | at most -50 dBm | -61.31 | -60.21 | -61.24 |  | met (run G) |
-| sens_lp | model | model, extracted core | at most -40 dBm (stretch) | -50.67 | -53.09 | -46.95 |  | met (run G) |
-| model_agreement_lp | model | model, extracted core | at most 1.5 dB | 0.382 | 0.930 | 0.149 |  | met (run G) |
-| model_agreement_boost | model | model, extracted core | at most 1.5 dB | 0.074 | 0.133 | 0.046 |  | met (run G) |
-| logic_bench | logic | RTL and gate netlist | 0 failed checks | 0 |  |  | RTL and gate netlist | met (run G) |
-| logic_reset | logic | RTL and gate netlist | 0 unknown outputs | 0 |  |  | RTL and gate netlist | met (run G) |
-| logic_route | flow | routed cells | 0 violations | 0 |  |  |  | met (run G) |
-| logic_setup | flow | routed cells | at least 0 ns | 1.90 |  |  | slow and fast, 5% derate | met (run G) |
-| logic_hold | flow | routed cells | at least 0 ns | 1.90 |  |  | slow and fast, 5% derate | met (run G) |
-| model_agreement_boost_low (own) | model | model, extracted core | at most 1.5 dB | 0.364 | 0.402 | 0.330 | -50 dBm | met (run G) |
-| iref_source (own) | iref_source | schematic | -5 to 5% | -1.38, -0.469 | -1.73, -0.738 | -1.00, -0.157 | -20, 85 C | met (run G) |
+| lna_gain | lna | extracted core | at least 14 dB | 23.08 | 18.88 | 27.19 |  | met (run H) |
+| lna_stability | lna | extracted core | mu at least 1 | 2.20 | 2.05 | 2.38 |  | met (run H) |
+| decode_lp | decode | extracted core | 0 errors | 0 | 0 | 0 |  | met (run H) |
+| decode_boost | decode | extracted core | 0 errors | 0, 0 | 0, 0 | 0, 0 | -30, -15 dBm | met (run H) |
+| decode_sens | decode | extracted core | 0 errors | 0 | 0 | 0 |  | met (run H) |
+| decode_lp_mismatch | decode | extracted core | 0 errors in each of 5 samples | 0, 0, 0, 0, 0 |  |  |  | met (run H) |
+| hold_droop | hold | extracted core | at most 10% | 0.290, 0.290 | 0.163, 0.163 | 0.525, 0.525 | low-power, boosted; 85 C | met (run H) |
+| idd_lp | power | extracted core | at most 100 uA | 55.58 |  |  |  | met (run H) |
+| power_boost | power | extracted core | at most 24 mW | 8.64 |  |  |  | met (run H) |
+| responsivity_lp | responsivity | extracted core | at most 2 dB | 0.580 | 0.886 | 0.237 |  | met (run H) |
+| wake_rf | wake | extracted core | 0 errors | 0 |  |  |  | met (run H) |
+| loop_stability | loop | extracted core | at least 45 deg | 62.99, 63.00 | 78.06, 78.04 | 60.10, 60.12 | low-power, boosted | met (run H) |
+| bbamp_stability | bbamp | schematic | at least 45 deg | 80.92 | 82.64 | 78.69 |  | met (run H) |
+| atest_stability | atest | schematic | at least 45 deg | 71.46, 71.41 | 73.72, 74.21 | 68.00, 68.54 | atest_sel 0, 1 | met (run H) |
+| biasgen_stability | biasgen | extracted core | at least 45 deg | 96.95 | 103.3 | 92.75 |  | met (run H) |
+| loop_startup | startup | extracted core | at most 20 us | 13.03, 12.97 | 13.70, 13.71 | 12.98, 12.91 | low-power, boosted | met (run H) |
+| lna_stability_boost (own) | lna | extracted core | mu at least 1 | 1.80 | 1.70 | 1.93 |  | met (run H) |
+| interstage_stability_boost (own) | interstage | extracted core | at least 0 ohm | 4.29 | 4.30 | 4.28 |  | met (run H) |
+| decode_sens_mismatch (own) | decode | extracted core | 0 errors in each of 5 samples | 0, 0, 0, 0, 0 |  |  |  | met (run H) |
+| responsivity_lp_mismatch (own) | responsivity | extracted core | at most 2 dB in each of 3 samples | 0.366, 0.651, 0.948 |  |  |  | met (run H) |
+| detector_current_spread (own) | startup | extracted core | sigma/mean at most 0.1 over 5 samples | 0.054, 0.028 |  |  | low-power, boosted | met (run H) |
+| atest_gain (own) | atest | schematic | at least 40 dB | 64.23, 64.33 | 64.46, 64.73 | 63.67, 62.51 | atest_sel 0, 1 | met (run H) |
+| atest_gain_hot_low (own) | atest | schematic | at least 40 dB |  | 61.80, 61.95 |  | atest_sel 0, 1; ss at 85 C | met (run H) |
+| biasgen_stability_temp (own) | biasgen | extracted core | at least 45 deg | 89.19, 99.95 | 103.3, 100.6 | 78.71, 92.75 | -20, 85 C | met (run H) |
+| biasgen_ptat_loop (own) | biasgen | extracted core | at most 0.5 | 0.324, 0.324 | 0.326, 0.325 | 0.323, 0.323 | -20, 85 C | met (run H) |
+| biasgen_startup (own) | biasgen | extracted core | at most 2% | 1.6e-04, 2.6e-04 | 1.8e-04, 2.2e-04 | 1.3e-05, 1.7e-04 | -20, 85 C | met (run H) |
+| biasgen_stage_current (own) | biasgen | extracted core | at least 1.2 mA | 1.75, 2.35 | 1.54, 2.03 | 1.98, 2.68 | -20, 85 C | met (run H) |
+| lna_gain_temp (own) | lna | extracted core | at least 14 dB | 24.05, 21.71 | 18.88, 16.34 | 29.64, 27.19 | -20, 85 C | met (run H) |
+| lna_bias_startup_boost (own) | stage_startup | extracted core | 1 to 4 mA | 1.75, 1.75, 2.37, 2.37 | 1.55, 1.55, 2.06, 2.06 | 1.98, 1.98, 2.69, 2.69 | -20 C after the ramp and the mode change, then 85 C | met (run H) |
+| lna_bias_startup_lna (own) | stage_startup | extracted core | 1 to 4 mA | 1.75, 2.35 | 1.54, 2.03 | 1.97, 2.68 | -20, 85 C; the ramp and the mode change gave the same value | met (run H) |
+| sens_boost | model | model, extracted core | at most -50 dBm | -61.31 | -60.21 | -61.24 |  | met (run H) |
+| sens_lp | model | model, extracted core | at most -40 dBm (stretch) | -50.67 | -53.09 | -46.95 |  | met (run H) |
+| model_agreement_lp | model | model, extracted core | at most 1.5 dB | 0.382 | 0.930 | 0.149 |  | met (run H) |
+| model_agreement_boost | model | model, extracted core | at most 1.5 dB | 0.074 | 0.133 | 0.046 |  | met (run H) |
+| logic_bench | logic | RTL and gate netlist | 0 failed checks | 0 |  |  | RTL and gate netlist | met (run H) |
+| logic_reset | logic | RTL and gate netlist | 0 unknown outputs | 0 |  |  | RTL and gate netlist | met (run H) |
+| logic_route | flow | routed cells | 0 violations | 0 |  |  |  | met (run H) |
+| logic_setup | flow | routed cells | at least 0 ns | 1.90 |  |  | slow and fast, 5% derate | met (run H) |
+| logic_hold | flow | routed cells | at least 0 ns | 1.90 |  |  | slow and fast, 5% derate | met (run H) |
+| model_agreement_boost_low (own) | model | model, extracted core | at most 1.5 dB | 0.364 | 0.402 | 0.330 | -50 dBm | met (run H) |
+| iref_source (own) | iref_source | schematic | -5 to 5% | -1.38, -0.469 | -1.73, -0.738 | -1.00, -0.157 | -20, 85 C | met (run H) |
 
 | planted fault | slip | caught by |
 |---|---|---|
@@ -119,45 +120,45 @@ The crossings of the specification's ranges, run outside CI, are in `doc/crossin
 against half their step in `doc/design_review.rst` (finding D1) and `doc/model_records.rst`, and the model's sweep
 from -60 to -10 dBm against transistor points at every corner in `doc/model_records.rst`.
 
-### CPU time in run G
+### CPU time in run H
 
-`benches/ci_cpu.py build/signoff bugwake det_core` made the table from run G's build folder. Each figure of a command
+`benches/ci_cpu.py build/signoff bugwake det_core` made the table from run H's build folder. Each figure of a command
 bench (decode, model, logic, flow) is the CPU time that the command prints for its runs. The others are the time
 from the first to the last file of each run's folder, which stands for the CPU time of its single ngspice thread,
 because no more runs than the machine's 8 cores were running. The planted faults are not in the table.
 
 | bench | what a run simulates | runs | CPU a run (min) | at tt (min) | total (min) |
 |---|---|---|---|---|---|
-| decode | analog level with the 30 ns burst, then the whole circuit with the pattern | 12 | 4.4 to 13.7 | 4.6 to 12.1 | 90.5 |
-| decode, samples | whole circuit: the 30 ns burst and the pattern in one deck | 10 | 6.3 to 7.7 | 6.3 to 7.7 | 69.0 |
-| model | detector chain: DC, AC and .noise in two modes, the slicer with three mismatch samples, the hold edge, then three 34 ns bursts of the RF path bounded to 1/32 of a cycle | 3 | 10.0 to 10.8 | 10.0 | 31.4 |
-| wake | whole circuit: power-up, 25 us of tracking, a 300 ns burst at -30 dBm and 2.5 us after it | 1 | 28.6 | 28.6 | 28.6 |
-| responsivity | analog level: a 34 ns run bounded to 1/32 of a cycle, then 31 us of test side | 3 | 5.4 to 5.7 | 5.4 | 16.6 |
-| responsivity, samples | the same as responsivity, on one mismatch sample | 3 | 4.4 to 5.1 | 4.4 to 5.1 | 14.1 |
-| stage_startup | whole circuit: two supply ramps and two mode changes | 6 | 1.1 to 1.5 | 1.2 to 1.5 | 7.6 |
-| hold | detector stages, bias loop, baseband and test path: tracking, then 100 us of hold at 85 C | 6 | 0.70 to 0.92 | 0.87 to 0.89 | 5.1 |
-| startup, samples | the same as startup, on one mismatch sample | 10 | 0.30 to 0.44 | 0.30 to 0.44 | 3.5 |
-| startup | whole circuit: supply ramp and 45 us of tracking | 6 | 0.33 to 0.49 | 0.33 to 0.42 | 2.4 |
-| biasgen | bias generator with the stage base feeds: AC loop gains and a supply ramp | 9 | 0.15 to 0.21 | 0.16 to 0.21 | 1.6 |
-| interstage | RF chain: a DC search of the hold drive, then AC at six nodes with three port terminations | 3 | 0.32 to 0.58 | 0.39 | 1.3 |
-| flow | OpenROAD: the stock flow to routing with timing at the slow and fast corners | 1 | 0.85 | 0.85 | 0.9 |
-| lna | RF chain: S-parameters in two modes, with a DC search of the hold drive | 9 | 0.07 to 0.12 | 0.07 to 0.09 | 0.8 |
-| power | whole circuit: 60 us in two modes | 1 | 0.60 | 0.60 | 0.6 |
-| loop | bias loop: AC loop gains | 6 | 0.07 to 0.11 | 0.07 to 0.09 | 0.5 |
-| atest | test path: AC loop gains | 8 | 0.03 to 0.06 | 0.05 | 0.4 |
-| iref_source | bias generator fed by a PMOS mirror: operating point at two temperatures | 6 | 0.02 to 0.03 | 0.02 to 0.03 | 0.1 |
-| bbamp | baseband amplifier: AC loop gains | 3 | 0.02 to 0.04 | 0.04 | 0.1 |
+| decode | analog level with the 30 ns burst, then the whole circuit with the pattern | 12 | 3.6 to 13.6 | 4.0 to 11.1 | 85.3 |
+| decode, samples | whole circuit: the 30 ns burst and the pattern in one deck | 10 | 7.0 to 8.5 | 7.0 to 8.5 | 78.9 |
+| model | detector chain: DC, AC and .noise in two modes, the slicer with three mismatch samples, the hold edge, then three 34 ns bursts of the RF path bounded to 1/32 of a cycle | 3 | 10.9 to 11.4 | 10.9 | 33.3 |
+| wake | whole circuit: power-up, 25 us of tracking, a 300 ns burst at -30 dBm and 2.5 us after it | 1 | 32.6 | 32.6 | 32.6 |
+| responsivity | analog level: a 34 ns run bounded to 1/32 of a cycle, then 31 us of test side | 3 | 5.8 to 6.2 | 6.0 | 18.0 |
+| responsivity, samples | the same as responsivity, on one mismatch sample | 3 | 5.5 to 5.9 | 5.5 to 5.9 | 17.2 |
+| stage_startup | whole circuit: two supply ramps and two mode changes | 6 | 1.3 to 1.6 | 1.5 | 8.7 |
+| startup, samples | the same as startup, on one mismatch sample | 10 | 0.41 to 0.55 | 0.41 to 0.55 | 4.7 |
+| hold | detector stages, bias loop, baseband and test path: tracking, then 100 us of hold at 85 C | 6 | 0.55 to 0.76 | 0.55 to 0.71 | 4.1 |
+| startup | whole circuit: supply ramp and 45 us of tracking | 6 | 0.37 to 0.56 | 0.50 to 0.53 | 2.9 |
+| biasgen | bias generator with the stage base feeds: AC loop gains and a supply ramp | 9 | 0.21 to 0.29 | 0.21 to 0.24 | 2.2 |
+| interstage | RF chain: a DC search of the hold drive, then AC at six nodes with three port terminations | 3 | 0.40 to 0.71 | 0.45 | 1.6 |
+| lna | RF chain: S-parameters in two modes, with a DC search of the hold drive | 9 | 0.07 to 0.16 | 0.07 to 0.12 | 1.0 |
+| flow | OpenROAD: the stock flow to routing with timing at the slow and fast corners | 1 | 0.81 | 0.81 | 0.8 |
+| power | whole circuit: 60 us in two modes | 1 | 0.64 | 0.64 | 0.6 |
+| loop | bias loop: AC loop gains | 6 | 0.06 to 0.11 | 0.06 to 0.07 | 0.5 |
+| atest | test path: AC loop gains | 8 | 0.04 to 0.07 | 0.05 | 0.4 |
+| iref_source | bias generator fed by a PMOS mirror: operating point at two temperatures | 6 | 0.03 to 0.04 | 0.03 | 0.2 |
+| bbamp | baseband amplifier: AC loop gains | 3 | 0.02 to 0.05 | 0.05 | 0.1 |
 | logic | Icarus: reference-model bench and reset test on the RTL and the gate netlist | 1 | 0.01 | 0.01 | 0.0 |
-| lna (det_core configuration) | RF chain: S-parameters in two modes, with a DC search of the hold drive | 3 | 0.07 to 0.08 | 0.07 | 0.2 |
-| all runs | | 110 | | | 275.2 |
+| lna (det_core configuration) | RF chain: S-parameters in two modes, with a DC search of the hold drive | 3 | 0.06 to 0.08 | 0.06 | 0.2 |
+| all runs | | 110 | | | 293.2 |
 
-The whole `.ci/run` took 18170 s user and 76 s system, 304 CPU-minutes, and 61 minutes on 8 cores. The table's
-runs add to 275 CPU-minutes, and the rest is mostly the planted fault interstage_cap_side, which reruns the model
-bench at three corners (1092 s of wall time for the three in parallel). This misses the budget of 200 CPU-minutes,
-and on a 2-core machine CI would take about 150 minutes against its 120; this stands in `signoff/pending` (ci-cpu).
-Every run ends within its time-out: the longest decode run took 13.7 minutes against 20, a model run 10.8 against
-20, and wake 28.6 against 45. A run's CPU time moves by 10 to 20% with the load of the machine: the spec runs that
-run F also had took 243 CPU-minutes here against 260 there.
+The whole `.ci/run` took 19440 s user and 80 s system, 325 CPU-minutes, and 67 minutes on 8 cores. The table's
+runs add to 293 CPU-minutes, and the rest is mostly the planted fault interstage_cap_side, which reruns the model
+bench at three corners (1226 s of wall time for the three in parallel). This misses the budget of 200 CPU-minutes,
+and on a 2-core machine CI would take about 165 minutes against its 120; this stands in `signoff/pending` (ci-cpu).
+Every run ends within its time-out: the longest decode run took 13.6 minutes against 20, a model run 11.4 against
+20, and wake 32.6 against 45. A run's CPU time moves by 10 to 20% with the load of the machine: the same commands
+took 304 CPU-minutes in run G, whose spec runs added to 275.
 
 The open items, each with its reason, are in `signoff/pending`.
 
