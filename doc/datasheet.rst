@@ -67,12 +67,12 @@ Operation
 ---------
 
 A wake-up starts with `hold` low for at least 20 us after the supply and mode are set, so the loop settles the
-detector current. Raising `hold` freezes the bias, and the receiver decodes from 1 us after that edge. Mode,
-`test_en` and `atest_sel` are latched while `hold` is low and kept while it is high, so a pin change during hold takes
-effect at the next tracking phase. The pins are asynchronous to `hold`, but each must be stable from 2 ns before the
-rising edge of `hold` to 2 ns after it, and `rst_n` must rise outside that window too. The routed logic meets this
-with about 1.9 ns to spare at the slow and fast corners (flow bench). The tracking phase should be repeated often enough that the held current stays
-within its droop figure (100 us at 85 C is the specified hold).
+detector current. Raising `hold` freezes the bias, and the receiver decodes from 1 us after that edge. Mode, `test_en`
+and `atest_sel` are latched while `hold` is low and kept while it is high, so a pin change during hold takes effect at
+the next tracking phase. The pins are asynchronous to `hold`, but each must be stable from 2 ns before the rising edge
+of `hold` to 2 ns after it, and `rst_n` must rise outside that window too. The routed logic meets this with about 1.9
+ns to spare at the slow and fast corners (flow bench). The tracking phase should be repeated often enough that the
+held current stays within its droop figure (100 us at 85 C is the specified hold).
 
 Test mode
 ---------

@@ -1,10 +1,10 @@
 Model records
 =============
 
-These records are too long for CI. They come from `make model-sweep` and `make model-halving`, run by hand on
-the code of commit 41d389e with the model bench's runs of that code at the three corners (`signoff sim` of the model bench,
-`-j 3 --samples 0`). Both are runs of the extracted core in the RF path with the bias generator, at 32 carrier
-points a cycle unless a line says otherwise.
+These records are too long for CI. They come from `make model-sweep` and `make model-halving`, run by hand on the code
+of commit 41d389e with the model bench's runs of that code at the three corners (`signoff sim` of the model bench, `-j
+3 --samples 0`). Both are runs of the extracted core in the RF path with the bias generator, at 32 carrier points a
+cycle unless a line says otherwise.
 
 Detector current change against input power
 --------------------------------------------
