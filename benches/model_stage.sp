@@ -69,27 +69,30 @@ echo "vb0 = $&vb0"
 echo "vfeed0 = $&vfeed0"
 destroy all
 
-* SLOPE AND COLLECTOR CEILING
-* The hold drive rises from the lock point until the detector saturates, where vdet stops falling and the
-* collector current stops rising.
+* SLOPE, COLLECTOR CEILING AND HELD-BIAS TABLE
+* The hold drive rises from below the lock point until the detector saturates, where vdet stops falling and the
+* collector current stops rising. The sweep starts 50 mV low, so that the tester's table also covers a held bias
+* that a die's mismatch or the test pedestal moves.
 if rx_mode = 1
-  save @q.xchain.xrf.xstage1.xqdet.qnpn13g2[ic] v(vdet1) v(xchain.xrf.b1)
+  save @q.xchain.xrf.xstage1.xqdet.qnpn13g2[ic] v(vdet1) v(xchain.xrf.b1) v(xchain.vbase1)
 else
-  save @q.xchain.xrf.xstage4.xqdet.qnpn13g2[ic] v(vdet4) v(xchain.xrf.b4)
+  save @q.xchain.xrf.xstage4.xqdet.qnpn13g2[ic] v(vdet4) v(xchain.xrf.b4) v(xchain.vbase4)
 end
-let sweep_start = $lock_drive - 0.02
+let sweep_start = $lock_drive - 0.05
 let sweep_stop = vdd_level - 0.1
 dc vhold_drive $&sweep_start $&sweep_stop 0.001
 if rx_mode = 1
   let ic_sweep = @q.xchain.xrf.xstage1.xqdet.qnpn13g2[ic]
   let vdet_sweep = v(vdet1)
   let vb_sweep = v(xchain.xrf.b1)
+  let vfeed_sweep = v(xchain.vbase1)
 else
   let ic_sweep = @q.xchain.xrf.xstage4.xqdet.qnpn13g2[ic]
   let vdet_sweep = v(vdet4)
   let vb_sweep = v(xchain.xrf.b4)
+  let vfeed_sweep = v(xchain.vbase4)
 end
-wrdata model_sweep.txt ic_sweep vdet_sweep vb_sweep
+wrdata model_sweep.txt ic_sweep vdet_sweep vb_sweep vfeed_sweep
 destroy all
 alter vhold_drive dc = $lock_drive
 

@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice_run import check_log  # noqa: E402
-from model import MODES, PIN_HIGH, PIN_LOW, STAGE_FIGURES, bursts, read_stage  # noqa: E402
+from detector_blocks import MODES, STAGE_FIGURES, read_stage  # noqa: E402
+from model import PIN_HIGH, PIN_LOW, bursts  # noqa: E402
 from post import MeasureError  # noqa: E402
 from bugwake_model import burst_change, change_error_db  # noqa: E402
 
@@ -27,7 +28,7 @@ def corner_points(run, corner, vdd, bound_points):
             raise MeasureError(f"{log} is missing: run the model bench at {corner} first")
         with open(log, errors="replace") as handle:
             figures = check_log(handle.read(), STAGE_FIGURES)
-        stage = read_stage(work, figures, vdd)[0]
+        stage = read_stage(work, figures, vdd)["stage"]
         for p_dbm in SWEEP:
             rows.append((tag, p_dbm, burst_change(stage, p_dbm) * 1e6, "model"))
 

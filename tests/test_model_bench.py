@@ -6,14 +6,15 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from model import (  # noqa: E402
+from detector_blocks import (  # noqa: E402
+    bias_table,
     corner_below,
-    hold_edge_current,
     lock_slope,
     mismatch_header,
-    slicer_threshold,
+    nominal_header,
     vdet_capacitance,
 )
+from model import hold_edge_current, slicer_threshold  # noqa: E402
 from post import MeasureError  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -50,6 +51,41 @@ def test_mismatch_header_keeps_a_mismatch_header_as_it_is():
 def test_header_without_process_sections_fails():
     with pytest.raises(MeasureError):
         mismatch_header("* tt\n.temp 27\n", 1)
+    with pytest.raises(MeasureError):
+        nominal_header("* tt\n.temp 27\n")
+
+
+def test_nominal_header_undoes_the_mismatch_header():
+    text = nominal_header(mismatch_header(HEADER, 3))
+    assert "_mismatch" not in text
+    assert ".option seed" not in text
+    assert f".lib {MODELS}/cornerHBT.lib hbt_wcs\n" in text
+    assert f".lib {MODELS}/cornerDIO.lib dio_ss\n" in text
+    assert nominal_header(HEADER) == text
+
+
+# HELD-BIAS TABLE
+def sweep_case(top=20):
+    drive = np.linspace(0.30, 0.60, 31)
+    volts = np.minimum(drive, drive[top])
+    return {"vfeed_sweep": volts + 0.35, "ic_sweep": 20e-6 * np.exp((volts - 0.35) / 0.026)}
+
+
+def test_bias_table_pairs_the_held_bias_with_the_current_up_to_saturation():
+    volts, amps = bias_table(sweep_case(top=20))
+    assert len(volts) == 21
+    assert volts[0] == pytest.approx(0.65)
+    assert volts[-1] == pytest.approx(0.85)
+    assert amps[5] == pytest.approx(20e-6)
+
+
+def test_bias_table_falling_or_dead_fails():
+    with pytest.raises(MeasureError):
+        bias_table(sweep_case(top=3))
+    dead = sweep_case()
+    dead["ic_sweep"][2] = 0.0
+    with pytest.raises(MeasureError):
+        bias_table(dead)
 
 
 # SLICER
