@@ -1,4 +1,4 @@
-// Mode decoder of the bugwake receiver, with its pins held while hold is high.
+// Mode decoder of the bugwake receiver, with its mode and test pins held while hold is high.
 `default_nettype none
 
 module wurx_ctrl (
@@ -24,21 +24,19 @@ module wurx_ctrl (
 );
 
   // PIN LATCHES
-  // Transparent while hold is low, so a pin change during hold waits for the
-  // next tracking phase.
+  // Transparent while hold is low, so a change of mode or test_en during hold
+  // waits for the next tracking phase. atest_sel only steers the test
+  // multiplexer, so it passes unlatched and a tester can switch it in hold.
   logic [1:0] mode_q;
   logic       test_q;
-  logic       atest_q;
 
   always_latch begin
     if (!rst_n) begin
-      mode_q  = 2'b00;
-      test_q  = 1'b0;
-      atest_q = 1'b0;
+      mode_q = 2'b00;
+      test_q = 1'b0;
     end else if (!hold) begin
-      mode_q  = mode;
-      test_q  = test_en;
-      atest_q = atest_sel;
+      mode_q = mode;
+      test_q = test_en;
     end
   end
 
@@ -62,7 +60,7 @@ module wurx_ctrl (
   assign tst1 = test_q & low_power;
   assign tst4 = test_q & boosted;
   assign aten = test_q & wake;
-  assign asel = aten & atest_q;
+  assign asel = aten & atest_sel;
 
 endmodule
 
