@@ -44,7 +44,8 @@ layout-png: layout
 	$(KLAYOUT) -r layout/det_core_png.py
 
 # TESTS OF THE PROJECT'S OWN CODE
-test: deps
+# The flow's tests read the logic netlist, so it is built first.
+test: deps logic
 	$(PYTHON) -m pytest -q tests
 
 # ONE BENCH AT ONE CORNER
@@ -104,10 +105,11 @@ convergence: all
 	$(PYTHON) benches/convergence.py build/convergence.md
 
 # SIGN-OFF
-# Every configuration in signoff/, the drawn core first because it is short.
+# Every configuration in signoff/, so that a new one cannot be left out. Each runs even when an earlier one fails.
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 signoff: all
-	signoff run signoff/det_core.toml
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 ci: all test signoff
 	@echo "Open items (signoff/pending):"
