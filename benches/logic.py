@@ -14,9 +14,10 @@ GATE_SOURCES = ["rtl/wurx_ctrl.sv", "flow/synth.ys"]
 BENCH = ["tb/wurx_ctrl_ref.sv", "tb/wurx_ctrl_dut.sv", "tb/wurx_ctrl_tb.sv"]
 RESET = ["tb/wurx_ctrl_dut.sv", "tb/wurx_ctrl_reset_tb.sv"]
 
-# A run with fewer checks or looks than these was cut short and fails.
-MIN_CHECKS = 6000
-MIN_LOOKS = 1100
+# Both benches are deterministic and make exactly this many checks and looks. A run with fewer was cut short, or
+# lost a section, and fails.
+MIN_CHECKS = 6306
+MIN_LOOKS = 1188
 
 
 class BenchError(Exception):
@@ -72,6 +73,21 @@ def simulate(name, sources, defines, work):
     return run(["vvp", "-n", image], work / f"{name}.log", work)
 
 
+def kit_sources(work, view, cells):
+    """The kit's Verilog models of the named cells, written into the run folder, and the kit's primitives."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
+    models = work / f"sg13g2_cells_{view}.v"
+    models.write_text(cell_models((kit / "sg13g2_stdcell.v").read_text(), cells))
+    return [models, kit / "sg13g2_udp.v"]
+
+
+def rtl_sources(work):
+    """The RTL, with the models of the kit cells that it instantiates itself."""
+    sources = [ROOT / source for source in RTL]
+    cells = sorted(set(cell for source in sources for cell in used_cells(source.read_text())))
+    return (kit_sources(work, "rtl", cells) if cells else []) + sources
+
+
 def gate_sources(work):
     netlist = ROOT / GATES[0]
     if not netlist.exists():
@@ -79,13 +95,10 @@ def gate_sources(work):
     stale = [source for source in GATE_SOURCES if (ROOT / source).stat().st_mtime > netlist.stat().st_mtime]
     if stale:
         raise BenchError(f"{GATES[0]} is older than {stale}: run make logic")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
     cells = used_cells(netlist.read_text())
     if not cells:
         raise BenchError(f"{GATES[0]} instantiates no kit cell")
-    models = work / "sg13g2_cells_used.v"
-    models.write_text(cell_models((kit / "sg13g2_stdcell.v").read_text(), cells))
-    return [models, kit / "sg13g2_udp.v", netlist]
+    return kit_sources(work, "gates", cells) + [netlist]
 
 
 def main():
@@ -95,7 +108,7 @@ def main():
     # BOTH VIEWS
     figures = {}
     try:
-        views = {"rtl": ([ROOT / source for source in RTL], []),
+        views = {"rtl": (rtl_sources(work), []),
                  "gates": (gate_sources(work), ["-DGATES"])}
         for view, (design, defines) in views.items():
             bench = read_figures(simulate(f"bench_{view}", [ROOT / source for source in BENCH] + design,

@@ -1,4 +1,4 @@
-// Mode decoder of the bugwake receiver, with its mode and test pins held while hold is high.
+// Mode decoder of the bugwake receiver, which holds its mode and test_en pins while hold is high.
 `default_nettype none
 
 module wurx_ctrl (
@@ -54,13 +54,23 @@ module wurx_ctrl (
   assign sel4    = boosted;
   assign en_bias = wake | lna;
   assign en_lna  = boosted | lna;
-  assign trk     = wake & ~hold;
 
   // TEST CONTROLS
   assign tst1 = test_q & low_power;
   assign tst4 = test_q & boosted;
   assign aten = test_q & wake;
   assign asel = aten & atest_sel;
+
+  // TRACK STROBE
+  // trk is built from kit cells instantiated here, because synthesis could map it to a form such as
+  // ~hold & wake & (mode_q == mode), which races at a hold fall. Each term ANDs det1 or det4 with the pins of
+  // its own mode, so trk rises only two gates after the newly latched det1 or det4, and pins that select a mode
+  // without wake enable no term.
+  wire track1_n, track4_n;
+
+  sg13g2_nand3b_1 track1 (.Y(track1_n), .A_N(mode[1]), .B(mode[0]), .C(det1));
+  sg13g2_nand3b_1 track4 (.Y(track4_n), .A_N(mode[0]), .B(mode[1]), .C(det4));
+  sg13g2_a21oi_1  track  (.Y(trk), .A1(track1_n), .A2(track4_n), .B1(hold));
 
 endmodule
 

@@ -5,26 +5,27 @@ package wurx_ctrl_ref_pkg;
 
   localparam int OUTPUT_COUNT = 14;  // det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel en_bias en_lna
 
-  typedef logic [3:0] state_t;  // {mode, test_en, atest_sel}
+  typedef logic [3:0] pins_t;     // {mode, test_en, atest_sel}
+  typedef logic [2:0] latched_t;  // {mode, test_en}
 
-  localparam state_t RESET_STATE = 4'b0000;
+  localparam latched_t RESET_STATE = 3'b000;
 
-  // PIN STATE
+  // LATCHED PINS
   // The model takes the pins once they have settled. This matches the latches only because the pins are kept
-  // stable around the rising edge of hold.
-  function automatic state_t next_state(state_t now, logic [1:0] mode, logic test_en, logic atest_sel,
-                                        logic hold, logic rst_n);
+  // stable around the rising edge of hold. atest_sel is not latched.
+  function automatic latched_t next_state(latched_t now, pins_t pins, logic hold, logic rst_n);
     if (rst_n === 1'b0) return RESET_STATE;
-    if (hold === 1'b0) return {mode, test_en, atest_sel};
+    if (hold === 1'b0) return pins[3:1];
     return now;
   endfunction
 
   // OUTPUTS
-  function automatic logic [OUTPUT_COUNT-1:0] outputs(state_t state, logic hold);
+  function automatic logic [OUTPUT_COUNT-1:0] outputs(latched_t state, pins_t pins, logic hold);
     logic [1:0] mode;
     logic test_en, atest_sel;
     logic det1, amp1, det4, amp4, en23, wake, sel4, trk, tst1, tst4, aten, asel, en_bias, en_lna;
-    {mode, test_en, atest_sel} = state;
+    {mode, test_en} = state;
+    atest_sel = pins[0];
 
     // Mode table
     {det1, amp1, det4, amp4, en23, wake, sel4, en_bias, en_lna} = '0;
@@ -35,7 +36,9 @@ package wurx_ctrl_ref_pkg;
       2'b11: begin amp1 = 1; en23 = 1; amp4 = 1; en_bias = 1; en_lna = 1; end
       default: {det1, amp1, det4, amp4, en23, wake, sel4, en_bias, en_lna} = 'x;
     endcase
-    trk = wake ? ~hold : 1'b0;
+
+    // Tracking needs a wake mode that the latches have taken from the pins
+    trk = (wake && mode === pins[3:2]) ? ~hold : 1'b0;
 
     // Test controls
     aten = wake ? test_en : 1'b0;

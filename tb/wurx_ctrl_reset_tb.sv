@@ -69,11 +69,15 @@ module wurx_ctrl_reset_tb;
       look("rst_n rises, tracking");
 
       // Hold edges and reset again
+      // atest_sel stays defined out of reset, because it passes to asel unlatched and an unknown on it reaches
+      // asel whenever aten is high.
       hold = 1'b1;
       look("after reset, hold rises");
-      {mode, test_en, atest_sel} = 'x;
-      look("after reset, held, pins x");
+      {mode, test_en} = 'x;
+      look("after reset, held, mode and test_en x");
       rst_n = 1'b0;
+      look("reset while held, mode and test_en x");
+      atest_sel = 1'bx;
       look("reset while held, pins x");
       hold = 1'bz;
       look("reset, hold floating");

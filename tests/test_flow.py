@@ -220,4 +220,5 @@ def test_real_netlists_agree():
     if not netlist.exists():
         pytest.skip("make logic has not run")
     instances, ports = flow.read_yosys_verilog(netlist.read_text())
-    assert 0 < len(instances) <= 30 and "mode[0]" in ports and instances["_12_"][1]["D"] == "mode[0]"
+    assert 0 < len(instances) <= flow.MAX_CELLS and "mode[0]" in ports
+    assert [pins["D"] for master, pins in instances.values() if master == "sg13g2_dllrq_1"].count("mode[0]") == 1

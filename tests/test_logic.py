@@ -81,3 +81,11 @@ def test_cell_models_take_only_the_named_cells():
 def test_cell_missing_from_library_fails():
     with pytest.raises(logic.BenchError, match="sg13g2_dllrq_1"):
         logic.cell_models(LIBRARY, ["sg13g2_buf_1", "sg13g2_dllrq_1"])
+
+
+def test_rtl_view_takes_the_cells_that_the_rtl_instantiates(tmp_path):
+    sources = logic.rtl_sources(tmp_path)
+    models = sources[0].read_text()
+    assert "module sg13g2_nand3b_1" in models and "module sg13g2_a21oi_1" in models
+    assert "module sg13g2_dllrq_1" not in models
+    assert sources[-1] == logic.ROOT / "rtl" / "wurx_ctrl.sv"

@@ -27,7 +27,7 @@ export POST_PDN_TCL = $(BUGWAKE_ROOT)/flow/orfs/dont_touch_cells.tcl
 export PRE_CTS_TCL = $(BUGWAKE_ROOT)/flow/orfs/no_cts.tcl
 
 # FLOORPLAN
-# The 17 cells take about 240 um2, but the platform's power grid (rings, and TopMetal1 straps at a 75.6 um pitch
+# The 18 cells take about 234 um2, but the platform's power grid (rings, and TopMetal1 straps at a 75.6 um pitch
 # with a 13.6 um offset) needs a core of about 60 um on a side. The cells are placed together in it.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
