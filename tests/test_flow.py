@@ -217,8 +217,7 @@ def test_garbled_netlist_line_fails():
 
 def test_real_netlists_agree():
     netlist = Path(__file__).resolve().parent.parent / "build" / "wurx_ctrl.v"
-    if not netlist.exists():
-        pytest.skip("make logic has not run")
+    assert netlist.exists(), "build/wurx_ctrl.v is missing: make test builds it first"
     instances, ports = flow.read_yosys_verilog(netlist.read_text())
     assert 0 < len(instances) <= flow.MAX_CELLS and "mode[0]" in ports
     assert [pins["D"] for master, pins in instances.values() if master == "sg13g2_dllrq_1"].count("mode[0]") == 1
