@@ -220,4 +220,5 @@ def test_real_netlists_agree():
     if not netlist.exists():
         pytest.skip("make logic has not run")
     instances, ports = flow.read_yosys_verilog(netlist.read_text())
-    assert 0 < len(instances) <= 30 and "mode[0]" in ports and instances["_12_"][1]["D"] == "mode[0]"
+    latched = {pins["D"] for cell, pins in instances.values() if cell == "sg13g2_dllrq_1"}
+    assert 0 < len(instances) <= 30 and "mode[0]" in ports and {"mode[0]", "mode[1]", "test_en"} <= latched
