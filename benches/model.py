@@ -1,21 +1,23 @@
 #!/usr/bin/env python3
-import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 from post import MeasureError, run_folder, vdd  # noqa: E402
 from spice_run import corner_deck, signoff_inputs, simulate  # noqa: E402
-from bugwake_model import burst_change, change_error_db, sensitivity  # noqa: E402
+from bugwake_model import sensitivity  # noqa: E402
 from detector_blocks import MODES, mismatch_header, stage_parameters  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-PIN_HIGH = -30
-PIN_LOW = -50
 SLICER_SEEDS = (1, 2, 3)
 SLICER_FIGURES = ("upper_trip_mv", "lower_trip_mv", "hysteresis_mv", "trip_ua")
+SLICER_BOUND = 1e-6
+SLICER_BISECTIONS = 10
+SAMPLE_SPAN = 32  # grid steps each side of the nominal trip, a power of two
+BRACKET_MISSED = re.compile(r"step_min tripped|step_max did not trip")
 
 
 def slicer_threshold(nominal, samples):
@@ -32,33 +34,50 @@ def hold_edge_current(step_mv, transimpedance):
     return max(0.0, -step_mv * 1e-3) / transimpedance
 
 
+def sample_bracket(nominal_amps):
+    """Slicer deck parameters that search a mismatch sample's trip near the nominal one, on the nominal run's grid,
+    or None where that bracket would reach below zero."""
+    grid = SLICER_BOUND / 2 ** SLICER_BISECTIONS
+    steps = round(nominal_amps / grid)
+    if abs(steps * grid - nominal_amps) > 1e-2 * grid:
+        raise MeasureError(f"the nominal trip {nominal_amps:g} A lies off the slicer deck's grid")
+    if steps < SAMPLE_SPAN:
+        return None
+    return {"step_min": f"{(steps - SAMPLE_SPAN) * grid:.9e}", "step_max": f"{(steps + SAMPLE_SPAN) * grid:.9e}",
+            "bisections": (2 * SAMPLE_SPAN).bit_length() - 1}
+
+
 # RUNS
-def bursts(folder, header, netlist, mode, drive, bound_points, pin_high=PIN_HIGH, pin_low=PIN_LOW):
-    work = os.path.join(folder, f"burst_{MODES[mode]}")
-    os.makedirs(work, exist_ok=True)
-    needed = ("dic_high_ua", "points_high") + (("dic_low_ua", "points_low") if mode == 2 else ())
-    deck = corner_deck(os.path.join(BENCHES, "model_burst.sp"), header, netlist,
-                       {"rx_mode": mode, "drive": f"{drive:.6f}", "pin_high": pin_high, "pin_low": pin_low,
-                        "bound_points": bound_points})
-    return simulate(work, f"model_burst_{bound_points}_{pin_high}", deck, needed, tag="model.py")
+def slicer_run(work, header, netlist, name="slicer", params=None):
+    deck = corner_deck(os.path.join(BENCHES, "slicer.sp"), header, netlist, params)
+    return simulate(work, name, deck, SLICER_FIGURES, tag="model.py")
 
 
 def slicer_runs(folder, header, netlist):
+    """The nominal slicer run over the whole step range, then each mismatch sample near the nominal trip. A sample
+    whose trip lies outside that bracket is searched again over the whole range."""
     with open(header) as handle:
         header_text = handle.read()
-    source = os.path.join(BENCHES, "slicer.sp")
-    results = []
-    for seed in (None,) + SLICER_SEEDS:
-        work = os.path.join(folder, "slicer" if seed is None else f"slicer_seed_{seed}")
+    nominal_folder = os.path.join(folder, "slicer")
+    os.makedirs(nominal_folder, exist_ok=True)
+    whole = {"step_min": 0, "step_max": SLICER_BOUND, "bisections": SLICER_BISECTIONS}
+    nominal = slicer_run(nominal_folder, header, netlist, params=whole)
+    bracket = sample_bracket(nominal["trip_ua"] * 1e-6)
+    samples = []
+    for seed in SLICER_SEEDS:
+        work = os.path.join(folder, f"slicer_seed_{seed}")
         os.makedirs(work, exist_ok=True)
-        this_header = header
-        if seed is not None:
-            this_header = os.path.join(work, "header_mismatch.spice")
-            with open(this_header, "w") as handle:
-                handle.write(mismatch_header(header_text, seed))
-        deck = corner_deck(source, this_header, netlist)
-        results.append(simulate(work, "slicer", deck, SLICER_FIGURES, tag="model.py"))
-    return results[0], results[1:]
+        sample_header = os.path.join(work, "header_mismatch.spice")
+        with open(sample_header, "w") as handle:
+            handle.write(mismatch_header(header_text, seed))
+        try:
+            samples.append(slicer_run(work, sample_header, netlist, params=bracket or whole))
+        except MeasureError as error:
+            if bracket is None or not BRACKET_MISSED.search(str(error)):
+                raise
+            print(f"model.py: seed {seed} trips outside the bracket, searching the whole range", file=sys.stderr)
+            samples.append(slicer_run(work, sample_header, netlist, name="slicer_whole", params=whole))
+    return nominal, samples
 
 
 def hold_edge_step(folder, header, netlist, mode):
@@ -69,11 +88,6 @@ def hold_edge_step(folder, header, netlist, mode):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--bound-points", type=int, default=32, help="carrier step bound, points a cycle")
-    parser.add_argument("--halved", action="store_true", help="also run the bursts at half the step bound")
-    options = parser.parse_args()
-
     folder = run_folder()
     header, netlist = signoff_inputs()
     supply = vdd()
@@ -97,9 +111,6 @@ def main():
         hold = hold_edge_step(folder, header, netlist, mode)
         needed = threshold + offset + hold_edge_current(hold["hold_step_mv"], transimpedance)
         noise_point, slicer_point, sens = sensitivity(stage, baseband_noise, figures["base_noise"], needed)
-
-        transistors = bursts(folder, header, netlist, mode, figures["drive_lock"], options.bound_points)
-        model_high = burst_change(stage, PIN_HIGH)
         printed.update({
             f"ic0_{tag}_ua": stage.ic0 * 1e6,
             f"beta_{tag}": stage.beta,
@@ -118,24 +129,7 @@ def main():
             f"sens_snr_{tag}_dbm": noise_point,
             f"sens_slicer_{tag}_dbm": slicer_point,
             f"sens_{tag}_dbm": sens,
-            f"dic_model_{tag}_ua": model_high * 1e6,
-            f"dic_tran_{tag}_ua": transistors["dic_high_ua"],
-            f"points_{tag}": transistors["points_high"],
-            f"dic_error_{tag}_db": change_error_db(model_high, transistors["dic_high_ua"] * 1e-6),
         })
-        if mode == 2:
-            model_low = burst_change(stage, PIN_LOW)
-            printed.update({
-                "dic_model_boost_low_ua": model_low * 1e6,
-                "dic_tran_boost_low_ua": transistors["dic_low_ua"],
-                "points_boost_low": transistors["points_low"],
-                "dic_error_boost_low_db": change_error_db(model_low, transistors["dic_low_ua"] * 1e-6),
-            })
-        if options.halved:
-            halved = bursts(folder, header, netlist, mode, figures["drive_lock"], 2 * options.bound_points)
-            printed[f"halving_{tag}_db"] = change_error_db(halved["dic_high_ua"], transistors["dic_high_ua"])
-            if mode == 2:
-                printed["halving_boost_low_db"] = change_error_db(halved["dic_low_ua"], transistors["dic_low_ua"])
 
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -7,19 +7,34 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice_run import check_log  # noqa: E402
-from detector_blocks import MODES, STAGE_FIGURES, read_stage  # noqa: E402
-from model import PIN_HIGH, PIN_LOW, bursts  # noqa: E402
+from spice_run import check_log, corner_deck, simulate  # noqa: E402
+from detector_blocks import BENCHES, MODES, STAGE_FIGURES, read_stage  # noqa: E402
 from post import MeasureError  # noqa: E402
 from bugwake_model import burst_change, change_error_db  # noqa: E402
 
 SWEEP = np.arange(-70, -9, 1.0)
-# Extra transistor points a mode, as the (high, low) powers of one burst run. Low-power runs carry one burst.
-POINTS = {1: [(-50, None), (-15, None)], 2: [(-20, -60), (-10, -40)]}
+# Transistor points a mode, as the (high, low) powers of one burst run. Low-power runs carry one burst.
+POINTS = {1: [(-50, None), (-30, None), (-15, None)], 2: [(-30, -50), (-20, -60), (-10, -40)]}
+
+
+def bursts(folder, header, netlist, mode, drive, bound_points, pin_high, pin_low=None):
+    """Detector current change of carrier bursts on the RF path at the lock point, one burst in low-power mode
+    and two in boosted mode."""
+    if (mode == 2) != (pin_low is not None):
+        raise MeasureError("boosted mode runs a second burst and low-power mode none")
+    work = os.path.join(folder, f"burst_{MODES[mode]}")
+    os.makedirs(work, exist_ok=True)
+    needed = ("dic_high_ua", "points_high") + (("dic_low_ua", "points_low") if mode == 2 else ())
+    params = {"rx_mode": mode, "drive": f"{drive:.6f}", "pin_high": pin_high, "bound_points": bound_points}
+    if pin_low is not None:
+        params["pin_low"] = pin_low
+    deck = corner_deck(os.path.join(BENCHES, "model_burst.sp"), header, netlist, params)
+    return simulate(work, f"model_burst_{bound_points}_{pin_high}", deck, needed, tag="model_sweep.py")
 
 
 def corner_points(run, corner, vdd, bound_points):
-    """Model curve and transistor points of one corner, from the model bench's run folder of that corner."""
+    """Model curve of one corner from the stage deck in the model bench's run folder of that corner, and the
+    transistor points from bursts with the same header and cells."""
     rows = []
     for mode, tag in MODES.items():
         work = os.path.join(run, f"stage_{tag}")
@@ -32,18 +47,12 @@ def corner_points(run, corner, vdd, bound_points):
         for p_dbm in SWEEP:
             rows.append((tag, p_dbm, burst_change(stage, p_dbm) * 1e6, "model"))
 
-        with open(os.path.join(run, "command.log"), errors="replace") as handle:
-            needed = [f"dic_tran_{tag}_ua"] + (["dic_tran_boost_low_ua"] if mode == 2 else [])
-            printed = check_log(handle.read(), needed)
-        measured = [(PIN_HIGH, printed[f"dic_tran_{tag}_ua"])]
-        if mode == 2:
-            measured.append((PIN_LOW, printed["dic_tran_boost_low_ua"]))
         header = os.path.join(run, "header.spice")
         netlist = os.path.join(run, "cells.spice")
         folder = os.path.join("build", "model_sweep", corner)
+        measured = []
         for high, low in POINTS[mode]:
-            result = bursts(folder, header, netlist, mode, figures["drive_lock"], bound_points, high,
-                            low if low is not None else PIN_LOW)
+            result = bursts(folder, header, netlist, mode, figures["drive_lock"], bound_points, high, low)
             measured.append((high, result["dic_high_ua"]))
             if low is not None:
                 measured.append((low, result["dic_low_ua"]))

@@ -2,18 +2,22 @@ bugwake slicer: trip points at the slicer input, and the least detector current 
 .include benches/pins.sp
 
 .param t_hold=5u t_step={t_hold+1u} bit=1u edge=10n
-.param i_det=20u i_rep=2u step=0 step_max=1u
+.param i_det=20u i_rep=2u step=0 step_min=0 step_max=1u bisections=10
 .param sweep=0 sweep_peak=0.5u t_ramp=80u
 .csparam t_hold=t_hold
 .csparam t_step=t_step
 .csparam bit=bit
 .csparam t_ramp=t_ramp
+.csparam step_min=step_min
 .csparam step_max=step_max
+.csparam bisections=bisections
+.csparam sweep_peak=sweep_peak
 .csparam supply=vdd
 
 * SUPPLY, BIAS AND CONTROLS
-* Low-power mode as wurx_ctrl gives it, from an operating point with the supply up and trk high.
-xrig vdd vss iref dout atest rfout rst_n bench_rig start=1
+* Low-power mode as wurx_ctrl gives it, from an operating point with the supply up and trk high. The rig's ramp and
+* reset edges are put past the end of every run, because their 20 corners only cut the step.
+xrig vdd vss iref dout atest rfout rst_n bench_rig start=1 t_ramp=1 t_reset=1
 xbias iref en_bias en_lna vbn vbp vb_lna vdd vss bias_gen
 xnets det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel en_bias en_lna control_nets rx_mode=1
 + t_hold={t_hold} start=1
@@ -55,9 +59,11 @@ xw_vdet4 vdet4 vss cparasitic c=45f
 xw_vrep4 vrep4 vss cparasitic c=45f
 
 * DETECTOR CURRENT
-* A '1' after idle: one bit of step on top of the collector current, with 10 ns edges.
-iidet vdet1 vss pwl(0 {i_det} {t_step} {i_det} {t_step+edge} {i_det+step} {t_step+bit} {i_det+step}
-+ {t_step+bit+edge} {i_det})
+* A '1' after idle: one bit of step on top of the collector current, with 10 ns edges. The step is a
+* transconductance of a unit pulse, so that the control block can alter it without reloading the circuit.
+iidet vdet1 vss {i_det}
+vbit bit_shape 0 pwl(0 0 {t_step} 0 {t_step+edge} 1 {t_step+bit} 1 {t_step+bit+edge} 0)
+gstep vdet1 vss bit_shape 0 {step}
 iirep vrep1 vss {i_rep}
 
 * BASEBAND, SLICER AND TEST PATH
@@ -81,8 +87,9 @@ cbase vbase1 0 10p
 * With sweep=1 a slow differential current into bb_amp's second-stage outputs moves the slicer input up to about
 * +0.3 V and down to -0.3 V. The slicer then sees bb_amp's own output impedance, storage caps and common mode.
 * The sweep runs at about 4 mV/us, where the trips lie within 0.3 mV of a sweep half as fast with 20 ns steps.
-iisweep_p vss xbb.out2p pwl(0 0 {t_step} 0 {t_step+t_ramp} {sweep*sweep_peak} {t_step+3*t_ramp} {-sweep*sweep_peak})
-iisweep_n vss xbb.out2n pwl(0 0 {t_step} 0 {t_step+t_ramp} {-sweep*sweep_peak} {t_step+3*t_ramp} {sweep*sweep_peak})
+vramp ramp_shape 0 pwl(0 0 {t_step} 0 {t_step+t_ramp} 1 {t_step+3*t_ramp} -1)
+gsweep_p vss xbb.out2p ramp_shape 0 {sweep*sweep_peak}
+gsweep_n xbb.out2n vss ramp_shape 0 {sweep*sweep_peak}
 
 .options method=trap reltol=1e-3 trtol=1
 .control
@@ -91,14 +98,13 @@ let half = supply/2
 let t_sweep_stop = t_step + 3*t_ramp
 let t_stop = t_step + bit + 500n
 let t_seen = t_step + bit + 300n
-let low = 0
+let low = step_min
 let high = step_max
 let count = 0
-let amps = 0
 
 * TRIP POINTS
-alterparam sweep=1
-reset
+alter @gsweep_p[gain] = $&sweep_peak
+alter @gsweep_n[gain] = $&sweep_peak
 tran 2n $&t_sweep_stop 0 200n
 let vin = v(vbbp) - v(vbbn)
 meas tran t_up when v(dout)=half rise=1 from=$&t_step
@@ -116,18 +122,23 @@ destroy all
 * LEAST STEP THAT TRIPS
 * trip_ua holds the baseband gain, the offsets of bb_amp and the slicer (of one mismatch sample when the
 * models carry it) and the step that the pre-charge release leaves. It holds no hold-edge step of the detector,
-* because the sinks here are ideal and no bias loop holds them (hold_edge bench). The first run has no step and
-* the second the bound, and both must give the expected dout before the bisection starts.
-alterparam sweep=0
-while count < 12
+* because the sinks here are ideal and no bias loop holds them (hold_edge bench). The first run has the lower
+* bound and the second the upper, and both must give the expected dout before the bisection starts. The step
+* stays bounded at 50 ns, because 100 and 200 ns moved a mismatch sample's trip down by one bisection step at
+* ss_cold and ff_hot, where 20 ns agreed with 50 ns.
+alter @gsweep_p[gain] = 0
+alter @gsweep_n[gain] = 0
+while count < bisections + 2
+  if count = 0
+    let amps = low
+  end
   if count = 1
     let amps = high
   end
   if count > 1
     let amps = (low + high)/2
   end
-  alterparam step=$&amps
-  reset
+  alter @gstep[gain] = $&amps
   tran 2n $&t_stop 0 50n
   meas tran dout_max max v(dout) from=$&t_step to=$&t_seen
   meas tran dout_before max v(dout) from=$&t_hold to=$&t_step
@@ -137,7 +148,7 @@ while count < 12
   end
   if count = 0
     if dout_max > half
-      echo "error: dout rose with no step"
+      echo "error: a step of step_min tripped the slicer"
       quit 1
     end
   end

@@ -14,7 +14,7 @@ from detector_blocks import (  # noqa: E402
     nominal_header,
     vdet_capacitance,
 )
-from model import hold_edge_current, slicer_threshold  # noqa: E402
+from model import BRACKET_MISSED, hold_edge_current, sample_bracket, slicer_threshold  # noqa: E402
 from post import MeasureError  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -103,6 +103,31 @@ def test_slicer_without_samples_fails():
         slicer_threshold(0.1, [])
 
 
+# 90 steps of 1 uA / 1024 is 87.89 nA, so a sample is searched from 58 to 122 steps in six bisections.
+def test_sample_bracket_sits_on_the_nominal_grid():
+    grid = 1e-6 / 1024
+    bracket = sample_bracket(90 * grid)
+    assert float(bracket["step_min"]) == pytest.approx(58 * grid, rel=1e-9)
+    assert float(bracket["step_max"]) == pytest.approx(122 * grid, rel=1e-9)
+    assert bracket["bisections"] == 6
+    assert sample_bracket(0.0878906e-6) == bracket
+
+
+def test_sample_bracket_below_zero_searches_the_whole_range():
+    assert sample_bracket(20 * 1e-6 / 1024) is None
+
+
+def test_nominal_trip_off_the_grid_fails():
+    with pytest.raises(MeasureError):
+        sample_bracket(0.0883e-6)
+
+
+def test_only_a_missed_bracket_is_searched_again():
+    assert BRACKET_MISSED.search("ngspice failed: error: a step of step_min tripped the slicer; see x.log")
+    assert BRACKET_MISSED.search("ngspice failed: error: a step of step_max did not trip the slicer; see x.log")
+    assert not BRACKET_MISSED.search("ngspice failed: error: dout rose after the hold edge before any step")
+
+
 # LOCK SLOPE
 def test_lock_slope_of_an_exponential():
     vb = np.linspace(0.70, 0.76, 61)
@@ -160,6 +185,25 @@ def test_bench_without_signoff_environment_fails(tmp_path):
 
 
 # SWEEP RECORDS
+def test_sweep_points_cover_the_agreement_powers():
+    from model_sweep import POINTS
+
+    highs = {mode: [high for high, _ in points] for mode, points in POINTS.items()}
+    lows = {mode: [low for _, low in points] for mode, points in POINTS.items()}
+    assert -30 in highs[1] and -30 in highs[2]
+    assert -50 in lows[2] + highs[2]
+    assert set(lows[1]) == {None}
+    assert None not in lows[2]
+
+
+@pytest.mark.parametrize("mode, pin_low", [(1, -50), (2, None)])
+def test_sweep_burst_with_the_wrong_number_of_powers_fails(tmp_path, mode, pin_low):
+    from model_sweep import bursts
+
+    with pytest.raises(MeasureError):
+        bursts(str(tmp_path), "header.spice", "cells.spice", mode, 0.3, 32, -30, pin_low)
+
+
 def test_sweep_comparison_pairs_each_transistor_point_with_the_model():
     from model_sweep import comparison
 

@@ -12,6 +12,7 @@ from bugwake_model import (  # noqa: E402
     beat_noise,
     burst_change,
     change_error_db,
+    ook_snr_db,
     rectified_current,
     sensitivity,
     source_peak,
@@ -112,10 +113,26 @@ def square_law_power(current, gain=2.0):
     return 10 * np.log10((v_peak / gain) ** 2 / (8 * 50) / 1e-3)
 
 
+# 12 dB of average signal power over noise power is a change of sqrt(2 * 10^1.2) = 5.636 sigma with equal ones
+# and zeros. 20 log of change over sigma would put it at 3.98 sigma, 3 dB lower.
+def test_snr_of_an_ook_change():
+    assert ook_snr_db(np.sqrt(2 * 10 ** 1.2) * 7e-9, 7e-9) == pytest.approx(12.0, abs=1e-9)
+    assert ook_snr_db(5.63 * 7e-9, 7e-9) == pytest.approx(12.0, abs=0.01)
+    assert ook_snr_db(10 ** 0.6 * 7e-9, 7e-9) == pytest.approx(12.0 - 10 * np.log10(2), abs=1e-9)
+    assert ook_snr_db(0.0, 7e-9) == -np.inf
+
+
+@pytest.mark.parametrize("change, sigma", [(-1e-9, 7e-9), (1e-9, 0.0), (1e-9, -7e-9), (1e-9, np.nan)])
+def test_snr_of_a_garbled_change_fails(change, sigma):
+    with pytest.raises(ValueError):
+        ook_snr_db(change, sigma)
+
+
 def test_sensitivity_of_a_square_law_stage():
     noise = 10e-9
     noise_point, slicer_point, worst = sensitivity(stage(), noise, 0.0, 0.2e-6)
-    assert noise_point == pytest.approx(square_law_power(noise * 10 ** 0.6), abs=0.05)
+    assert static_change(stage(), noise_point) / noise == pytest.approx(5.636, rel=2e-3)
+    assert noise_point == pytest.approx(square_law_power(noise * np.sqrt(2 * 10 ** 1.2)), abs=0.05)
     assert slicer_point == pytest.approx(square_law_power(0.2e-6), abs=0.05)
     assert worst == slicer_point
 

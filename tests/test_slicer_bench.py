@@ -13,15 +13,21 @@ from post import MeasureError  # noqa: E402
 DECK = ROOT / "benches" / "slicer.sp"
 FIGURES = ("upper_trip_mv", "lower_trip_mv", "hysteresis_mv", "trip_ua")
 
-# A Schmitt trigger with known trips stands in for the chain. The sweep reaches the slicer input as the deck
-# drives it, scaled to volts, and the detector current step reaches it through a known transresistance.
+# A Schmitt trigger with known trips stands in for the chain. The sweep and the detector current step reach the
+# slicer input through known resistors, from transconductances of the deck's names that its control block alters.
 STUB = """\
 .param vdd=1.2 upper=60m lower=30m sweep_volts=0.3 ohms=0.5meg spurious=0
 vsupply vdd 0 {vdd}
-vsweep swept 0 pwl(0 0 {t_step} 0 {t_step+t_ramp} {sweep*sweep_volts} {t_step+3*t_ramp} {-sweep*sweep_volts})
-vstep vbbp swept pwl(0 0 {t_step} 0 {t_step+edge} {ohms*step+spurious} {t_step+bit} {ohms*step+spurious}
-+ {t_step+bit+edge} 0)
-vbbn vbbn 0 0
+vramp ramp_shape 0 pwl(0 0 {t_step} 0 {t_step+t_ramp} 1 {t_step+3*t_ramp} -1)
+vbit bit_shape 0 pwl(0 0 {t_step} 0 {t_step+edge} 1 {t_step+bit} 1 {t_step+bit+edge} 0)
+gsweep_p 0 swept_p ramp_shape 0 {sweep*sweep_peak}
+rswept_p swept_p 0 {sweep_volts/2/sweep_peak}
+gsweep_n swept_n 0 ramp_shape 0 {sweep*sweep_peak}
+rswept_n swept_n 0 {sweep_volts/2/sweep_peak}
+gstep 0 stepped bit_shape 0 {step}
+rstepped stepped 0 {ohms}
+bvbbp vbbp 0 v=v(swept_p)+v(stepped)+{spurious}*v(bit_shape)
+bvbbn vbbn 0 v=v(swept_n)
 bthreshold threshold 0 v={lower}+({upper}-{lower})*0.5*(1-tanh((v(dout)-{vdd/2})/20m))
 bdecide next 0 v={vdd}*0.5*(1+tanh((v(vbbp)-v(vbbn)-v(threshold))/10u))
 rdelay next dout 1k
@@ -81,10 +87,18 @@ def test_unequal_trips_in_the_other_order(tmp_path):
     assert 0.02 <= figures["trip_ua"] <= 0.02 + 1.1e-3
 
 
+# A bracket of 64 steps of 0.977 nA about 0.12 uA, searched in six bisections, lands on the same grid.
+def test_narrow_bracket_finds_the_same_trip(tmp_path):
+    figures = run_stub(tmp_path, ".param step_min=0.0908203125u step_max=0.1533203125u bisections=6")
+    assert 0.12 <= figures["trip_ua"] <= 0.12 + 1.1e-3
+
+
 @pytest.mark.parametrize("overrides", [
     ".param ohms=40k",          # the bound does not trip
     ".param spurious=0.1",      # dout rises with no step
     ".param sweep_volts=20m",   # the sweep never reaches the upper trip
+    ".param step_min=0.13u",    # the lower bound trips
+    ".param step_max=0.11u",    # the upper bound does not trip
 ])
 def test_failing_runs_fail(tmp_path, overrides):
     with pytest.raises((MeasureError, AssertionError)):

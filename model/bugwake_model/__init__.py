@@ -6,7 +6,7 @@ from .detector import (
     square_law_change,
     thermal_voltage,
 )
-from .noise import band_noise, beat_noise, power_for, sensitivity, snr_db
+from .noise import band_noise, beat_noise, ook_snr_db, power_for, sensitivity, snr_db
 from .responsivity import error_db, predicted_responsivity, transimpedance
 from .stage import Stage, burst_change, change_error_db, rectified_current, static_change
 
@@ -20,6 +20,7 @@ __all__ = [
     "current_change",
     "dbm_to_watts",
     "error_db",
+    "ook_snr_db",
     "power_for",
     "predicted_responsivity",
     "rectified_current",

@@ -32,10 +32,21 @@ def beat_noise(stage, p_dbm, base_density, band=BAND):
     return stage.ic0 * v_peak / (2 * stage.slope_volts ** 2) * np.sqrt(2 * base_density ** 2 * band)
 
 
+# SNR
+# The SNR is the average signal power over the noise power. With equal ones and zeros a current change of dic
+# carries dic^2 / 2, so 12 dB asks for a change of sqrt(2 * 10^1.2) = 5.63 sigma.
+def ook_snr_db(change, sigma):
+    if change < 0 or not sigma > 0:
+        raise ValueError("the current change must not be negative and the noise must be positive")
+    if change == 0:
+        return -np.inf
+    return float(10 * np.log10(change ** 2 / 2 / sigma ** 2))
+
+
 def snr_db(stage, p_dbm, baseband_noise, base_density, band=BAND):
     signal = static_change(stage, p_dbm)
     noise = np.hypot(baseband_noise, beat_noise(stage, p_dbm, base_density, band))
-    return float(20 * np.log10(signal / noise))
+    return ook_snr_db(signal, noise)
 
 
 def power_for(function, target, low=-110.0, high=-10.0):
