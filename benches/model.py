@@ -17,7 +17,9 @@ SLICER_FIGURES = ("upper_trip_mv", "lower_trip_mv", "hysteresis_mv", "trip_ua")
 SLICER_BOUND = 1e-6
 SLICER_BISECTIONS = 10
 SAMPLE_SPAN = 32  # grid steps each side of the nominal trip, a power of two
-BRACKET_MISSED = re.compile(r"step_min tripped|step_max did not trip")
+# Failures of a sample run that the whole range is searched again for. The timestep failure comes and goes with
+# the step amplitude: a run at ss_cold stopped at 61.5 nA and passed at the amplitudes of the whole search.
+SEARCH_AGAIN = re.compile(r"step_min tripped|step_max did not trip|timestep too small", re.I)
 
 
 def slicer_threshold(nominal, samples):
@@ -55,7 +57,8 @@ def slicer_run(work, header, netlist, name="slicer", params=None):
 
 def slicer_runs(folder, header, netlist):
     """The nominal slicer run over the whole step range, then each mismatch sample near the nominal trip. A sample
-    whose trip lies outside that bracket is searched again over the whole range."""
+    whose trip lies outside that bracket, or whose run stopped on its timestep, is searched again over the whole
+    range."""
     with open(header) as handle:
         header_text = handle.read()
     nominal_folder = os.path.join(folder, "slicer")
@@ -73,9 +76,9 @@ def slicer_runs(folder, header, netlist):
         try:
             samples.append(slicer_run(work, sample_header, netlist, params=bracket or whole))
         except MeasureError as error:
-            if bracket is None or not BRACKET_MISSED.search(str(error)):
+            if bracket is None or not SEARCH_AGAIN.search(str(error)):
                 raise
-            print(f"model.py: seed {seed} trips outside the bracket, searching the whole range", file=sys.stderr)
+            print(f"model.py: seed {seed}: {error}; searching the whole range", file=sys.stderr)
             samples.append(slicer_run(work, sample_header, netlist, name="slicer_whole", params=whole))
     return nominal, samples
 

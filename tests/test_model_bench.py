@@ -14,7 +14,7 @@ from detector_blocks import (  # noqa: E402
     nominal_header,
     vdet_capacitance,
 )
-from model import BRACKET_MISSED, hold_edge_current, sample_bracket, slicer_threshold  # noqa: E402
+from model import SEARCH_AGAIN, hold_edge_current, sample_bracket, slicer_threshold  # noqa: E402
 from post import MeasureError  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -122,10 +122,13 @@ def test_nominal_trip_off_the_grid_fails():
         sample_bracket(0.0883e-6)
 
 
-def test_only_a_missed_bracket_is_searched_again():
-    assert BRACKET_MISSED.search("ngspice failed: error: a step of step_min tripped the slicer; see x.log")
-    assert BRACKET_MISSED.search("ngspice failed: error: a step of step_max did not trip the slicer; see x.log")
-    assert not BRACKET_MISSED.search("ngspice failed: error: dout rose after the hold edge before any step")
+def test_only_a_missed_bracket_or_a_stopped_run_is_searched_again():
+    assert SEARCH_AGAIN.search("ngspice failed: error: a step of step_min tripped the slicer; see x.log")
+    assert SEARCH_AGAIN.search("ngspice failed: error: a step of step_max did not trip the slicer; see x.log")
+    assert SEARCH_AGAIN.search('ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 6.2e-06, timestep = '
+                               '6.25e-20: trouble with node "iref"; see x.log')
+    assert not SEARCH_AGAIN.search("ngspice failed: error: dout rose after the hold edge before any step")
+    assert not SEARCH_AGAIN.search("ngspice printed no trip_ua; see x.log")
 
 
 # LOCK SLOPE
