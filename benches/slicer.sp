@@ -91,7 +91,9 @@ vramp ramp_shape 0 pwl(0 0 {t_step} 0 {t_step+t_ramp} 1 {t_step+3*t_ramp} -1)
 gsweep_p vss xbb.out2p ramp_shape 0 {sweep*sweep_peak}
 gsweep_n xbb.out2n vss ramp_shape 0 {sweep*sweep_peak}
 
-.options method=trap reltol=1e-3 trtol=1
+* rshunt puts 1 pS from every node to ground. Without it a mismatch sample at ss_cold stopped on its timestep
+* (trouble with node iref) as the slicer switched at a step of 61.5 nA.
+.options method=trap reltol=1e-3 trtol=1 rshunt=1e12
 .control
 save v(vbbp) v(vbbn) v(dout)
 let half = supply/2
