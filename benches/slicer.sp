@@ -87,6 +87,7 @@ cbase vbase1 0 10p
 * With sweep=1 a slow differential current into bb_amp's second-stage outputs moves the slicer input up to about
 * +0.3 V and down to -0.3 V. The slicer then sees bb_amp's own output impedance, storage caps and common mode.
 * The sweep runs at about 4 mV/us, where the trips lie within 0.3 mV of a sweep half as fast with 20 ns steps.
+* A change in the step sequence alone (the 1 pS shunts below) moved them by up to 0.8 mV, one 200 ns step.
 vramp ramp_shape 0 pwl(0 0 {t_step} 0 {t_step+t_ramp} 1 {t_step+3*t_ramp} -1)
 gsweep_p vss xbb.out2p ramp_shape 0 {sweep*sweep_peak}
 gsweep_n xbb.out2n vss ramp_shape 0 {sweep*sweep_peak}
