@@ -219,5 +219,6 @@ def test_real_netlists_agree():
     netlist = Path(__file__).resolve().parent.parent / "build" / "wurx_ctrl.v"
     assert netlist.exists(), "build/wurx_ctrl.v is missing: make test builds it first"
     instances, ports = flow.read_yosys_verilog(netlist.read_text())
+    latched = {pins["D"] for cell, pins in instances.values() if cell == "sg13g2_dllrq_1"}
     assert 0 < len(instances) <= flow.MAX_CELLS and "mode[0]" in ports
-    assert [pins["D"] for master, pins in instances.values() if master == "sg13g2_dllrq_1"].count("mode[0]") == 1
+    assert {"mode[0]", "mode[1]", "test_en"} <= latched
