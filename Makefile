@@ -73,13 +73,13 @@ loop-lock: all
 		--run "startup bench at tt, det_core extracted, commit $(COMMIT)"
 
 # MODEL RECORDS, OUTSIDE CI
-# model-corners runs the model bench at the three corners. model-sweep then adds transistor points at more powers
-# to each corner's parameters and plots the detector current change from -70 to -10 dBm, and model-halving runs
-# the whole bench at tt again with the bursts also at half their step.
+# model-corners runs the model bench at the three corners. model-sweep then runs its own transistor bursts at
+# several powers in each mode on each corner's parameters (about 36 CPU-minutes a corner) and plots the detector
+# current change from -70 to -10 dBm.
 MODEL_RUNS := build/signoff/bugwake.sim.model/spec/model
 # ngspice outside signoff finds the kit's compiled models through the init file that signoff left.
 MODEL_INIT := SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/bugwake.sim.model/spice
-.PHONY: model-corners model-sweep model-halving
+.PHONY: model-corners model-sweep
 model-corners: all
 	signoff sim $(CONFIG) model -j 3 --samples 0
 
@@ -89,12 +89,6 @@ model-sweep: model-corners
 		$(PYTHON) doc/plot_dic.py build/model_sweep/$$corner.csv build/dic_$$corner.png \
 			--run "model bench and bursts at $$corner, det_core extracted, commit $(COMMIT)" || exit 1; \
 	done
-
-model-halving: model-corners
-	mkdir -p build/model_halving
-	$(MODEL_INIT) SIGNOFF_DIR=$(CURDIR)/build/model_halving SIGNOFF_HEADER=$(CURDIR)/$(MODEL_RUNS)/tt/header.spice \
-		SIGNOFF_NETLIST=$(CURDIR)/$(MODEL_RUNS)/tt/cells.spice SIGNOFF_VDD=1.2 \
-		$(PYTHON) benches/model.py --halved | tee build/model_halving.txt
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 crossings: all
