@@ -15,10 +15,9 @@ CPU_LINE = re.compile(r"took ([0-9.]+) s of CPU")
 
 SCOPE = {
     "wake": "whole circuit: power-up, 25 us of tracking, a 300 ns burst at -30 dBm and 2.5 us after it",
-    "decode": "analog level with the 30 ns burst, then the whole circuit with the pattern",
-    "decode, samples": "whole circuit: the 30 ns burst and the pattern in one deck",
-    "responsivity": "analog level: a 34 ns run bounded to 1/32 of a cycle, then 31 us of test side",
-    "responsivity, samples": "the same as responsivity, on one mismatch sample",
+    "decode": "analog level with the 30 ns burst, the model's stage deck, then the whole circuit with the pattern "
+              "and, at -30 dBm in low-power mode, the tester's procedure",
+    "decode, samples": "analog level: the 30 ns burst, the pattern and the procedure in one deck, then the stage deck",
     "stage_startup": "whole circuit: two supply ramps and two mode changes",
     "startup": "whole circuit: supply ramp and 45 us of tracking",
     "startup, samples": "the same as startup, on one mismatch sample",

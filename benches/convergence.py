@@ -6,14 +6,15 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from decode import TR_TOL, TR_TOL_STRONG  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMIT_DB = 0.2
-# Each carrier setting as rel_tol, tr_tol and bound_points of the convergence deck, with its points.
-SETTINGS = {
-    "decode": ((1e-3, 0.3, 0), "trapezoidal, reltol 1e-3, trtol 0.3"),
-    "responsivity": ((1e-3, 1, 32), "trapezoidal, reltol 1e-3, step at most 1/32 cycle"),
-}
-POINTS = [("decode", 1, -30), ("decode", 2, -30), ("decode", 2, -15), ("responsivity", 1, -30)]
+# decode's bursts as mode, input power, trtol at reltol 1e-3, and whether the model is compared with the change.
+# Each runs decode's own RF deck at its trtol and again at an eighth of it. Only those compared must hold within
+# LIMIT_DB.
+POINTS = [(1, -30, TR_TOL, True), (2, -30, TR_TOL, True), (2, -50, TR_TOL, True), (2, -15, TR_TOL_STRONG, False)]
 FIGURES = ("points_per_cycle", "dic_ua", "points_per_cycle_half", "dic_half_ua", "change_db")
 MODES = {1: "low-power", 2: "boosted"}
 
@@ -39,12 +40,11 @@ def read_figures(log):
 
 
 def run(point, folder):
-    setting, mode, pin = point
-    (rel_tol, tr_tol, bound_points), _ = SETTINGS[setting]
-    out = os.path.join(folder, f"{setting}_mode{mode}_{-pin}dbm")
+    mode, pin, tr_tol, _ = point
+    out = os.path.join(folder, f"mode{mode}_{-pin}dbm_trtol{tr_tol:g}")
     command = ["signoff", "sim", "signoff/bugwake.toml", "convergence", "--corner", "tt", "-j", "1",
-               "--at", f"rel_tol={rel_tol}", "--at", f"tr_tol={tr_tol}", "--at", f"bound_points={bound_points}",
-               "--at", f"rx_mode={mode}", "--at", f"pin_dbm={pin}", "--out", out]
+               "--at", "halved=1", "--at", f"tr_tol={tr_tol}", "--at", f"rx_mode={mode}", "--at", f"pin_dbm={pin}",
+               "--out", out]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = glob.glob(os.path.join(out, "spec", "convergence", "*", "run.log"))
     if done.returncode != 0 or len(logs) != 1:
@@ -53,11 +53,11 @@ def run(point, folder):
 
 
 def table(results):
-    lines = ["| bench | setting | mode | input | points a cycle | dic_ua | points at half step | dic_ua at half step "
-             "| change |", "|---|---|---|---|---|---|---|---|---|"]
-    for (setting, mode, pin), figures in results:
-        lines.append(f"| {setting} | {SETTINGS[setting][1]} | {MODES[mode]} | {pin} dBm "
-                     f"| {figures['points_per_cycle']:.1f} "
+    lines = ["| mode | input | setting | compared with the model | points a cycle | dic_ua | points at half step "
+             "| dic_ua at half step | change |", "|---|---|---|---|---|---|---|---|---|"]
+    for (mode, pin, tr_tol, compared), figures in results:
+        lines.append(f"| {MODES[mode]} | {pin} dBm | trapezoidal, reltol 1e-3, trtol {tr_tol:g} "
+                     f"| {'yes' if compared else 'no'} | {figures['points_per_cycle']:.1f} "
                      f"| {figures['dic_ua']:.4g} | {figures['points_per_cycle_half']:.1f} "
                      f"| {figures['dic_half_ua']:.4g} | {figures['change_db']:+.3f} dB |")
     return "\n".join(lines) + "\n"
@@ -72,7 +72,7 @@ def main(argv):
     with open(argv[1], "w") as handle:
         handle.write(table(results))
     print(table(results), end="")
-    moved = [point for point, figures in results if not abs(figures["change_db"]) < LIMIT_DB]
+    moved = [point[:2] for point, figures in results if point[3] and not abs(figures["change_db"]) < LIMIT_DB]
     if moved:
         raise ConvergenceError(f"the carrier figure moved by {LIMIT_DB} dB or more at {moved}")
 

@@ -32,16 +32,17 @@ rmixer rfout 0 50
 
 * CONTROL PINS
 * mode[1:0] starts at rx_mode and moves to next_mode at t_change. hold rises at t_hold, falls at t_track and rises
-* again at t_rehold. The defaults put every later edge past the end of any run, and t_hold=1 keeps hold low.
+* again at t_rehold. With atest=1, atest_sel is high from t_select to t_release. The defaults put every later edge
+* past the end of any run, and t_hold=1 keeps hold low.
 .subckt control_pins mode1 mode0 test_en atest_sel hold rx_mode=1 next_mode=-1 t_change=1 test=0 atest=0
-+ t_hold=25u t_track=2 t_rehold=3
++ t_hold=25u t_track=2 t_rehold=3 t_select=4 t_release=5
 .param first_hi={floor(rx_mode/2)} first_lo={rx_mode-2*floor(rx_mode/2)}
 .param next={next_mode < 0 ? rx_mode : next_mode}
 .param next_hi={floor(next/2)} next_lo={next-2*floor(next/2)}
 vmode1 mode1_src 0 pwl(0 {first_hi*vdd} {t_change} {first_hi*vdd} {t_change+100p} {next_hi*vdd})
 vmode0 mode0_src 0 pwl(0 {first_lo*vdd} {t_change} {first_lo*vdd} {t_change+100p} {next_lo*vdd})
 vtest test_src 0 {test*vdd}
-vatest atest_src 0 {atest*vdd}
+vatest atest_src 0 pwl(0 0 {t_select} 0 {t_select+100p} {atest*vdd} {t_release} {atest*vdd} {t_release+100p} 0)
 vhold hold_src 0 pwl(0 0 {t_hold} 0 {t_hold+100p} {vdd} {t_track} {vdd} {t_track+100p} 0
 + {t_rehold} 0 {t_rehold+100p} {vdd})
 xmode1 mode1_src mode1 pin_drive
@@ -53,11 +54,12 @@ xhold hold_src hold pin_drive
 
 * CONTROL NETS AS WURX_CTRL GIVES THEM
 * Block benches drive the analog level directly in rx_mode 1 or 2. High levels follow the supply ramp from
-* start*vdd. trk falls at t_hold, and asel reads the held bias until t_read and the baseband output after it,
-* which the latched atest_sel pin could not do during hold. Both times must lie after t_ramp, because ngspice
-* only warns of PWL times out of order and runs on with a wrong waveform.
+* start*vdd. trk falls at t_hold, rises at t_track and falls again at t_rehold, as hold does at the pins. With
+* test=1 and atest=1, asel reads the held bias from t_select to t_release, as the unlatched atest_sel pin does.
+* Every time must lie after t_ramp, because ngspice only warns of PWL times out of order and runs on with a wrong
+* waveform.
 .subckt control_nets det1 amp1 det4 amp4 en23 wake sel4 trk tst1 tst4 aten asel en_bias en_lna
-+ rx_mode=1 test=0 atest=0 t_hold=25u t_read=1 start=0 t_ramp=1u
++ rx_mode=1 test=0 atest=0 t_hold=25u t_track=2 t_rehold=3 t_select=4 t_release=5 start=0 t_ramp=1u
 .param hi={floor(rx_mode/2)} lo={rx_mode-2*floor(rx_mode/2)}
 .param is_det1={lo*(1-hi)} is_det4={hi*(1-lo)} is_amp4={hi*lo} is_wake={lo+hi-2*lo*hi} is_bias={lo+hi-lo*hi}
 .param is_asel={test*atest*(lo+hi-2*lo*hi)}
@@ -67,11 +69,12 @@ vdet4 det4_src 0 pwl(0 {start*is_det4*vdd} {t_ramp} {is_det4*vdd})
 vamp4 amp4_src 0 pwl(0 {start*is_amp4*vdd} {t_ramp} {is_amp4*vdd})
 vwake wake_src 0 pwl(0 {start*is_wake*vdd} {t_ramp} {is_wake*vdd})
 vbias bias_src 0 pwl(0 {start*is_bias*vdd} {t_ramp} {is_bias*vdd})
-vtrk trk_src 0 pwl(0 {start*is_wake*vdd} {t_ramp} {is_wake*vdd} {t_hold} {is_wake*vdd} {t_hold+100p} 0)
+vtrk trk_src 0 pwl(0 {start*is_wake*vdd} {t_ramp} {is_wake*vdd} {t_hold} {is_wake*vdd} {t_hold+100p} 0
++ {t_track} 0 {t_track+100p} {is_wake*vdd} {t_rehold} {is_wake*vdd} {t_rehold+100p} 0)
 vtst1 tst1_src 0 pwl(0 {start*test*is_det1*vdd} {t_ramp} {test*is_det1*vdd})
 vtst4 tst4_src 0 pwl(0 {start*test*is_det4*vdd} {t_ramp} {test*is_det4*vdd})
 vaten aten_src 0 pwl(0 {start*test*is_wake*vdd} {t_ramp} {test*is_wake*vdd})
-vasel asel_src 0 pwl(0 {start*is_asel*vdd} {t_ramp} {is_asel*vdd} {t_read} {is_asel*vdd} {t_read+100p} 0)
+vasel asel_src 0 pwl(0 0 {t_select} 0 {t_select+100p} {is_asel*vdd} {t_release} {is_asel*vdd} {t_release+100p} 0)
 xdet1 det1_src det1 pin_drive
 xamp1 amp1_src amp1 pin_drive
 xdet4 det4_src det4 pin_drive

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-from bugwake_model import error_db, predicted_responsivity, thermal_voltage, transimpedance  # noqa: E402
+from bugwake_model import dbm_to_watts, error_db, predicted_responsivity  # noqa: E402
 
 BIT = 1e-6
 PATTERN = "1011"
@@ -106,17 +106,36 @@ def lock_time(time, current, t_start, band=0.02):
     return float(settled - t_start)
 
 
-def responsivity(values, table, temp_c):
-    """Detector current responsivity from the carrier, its prediction from the test mode, and their error in dB."""
-    needed = ("dic_rf", "pin_dbm", "v_bias", "pedestal", "base_gain")
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise MeasureError(f"values missing: {' '.join(missing)}")
-    measured = values["dic_rf"] / (1e-3 * 10 ** (values["pin_dbm"] / 10))
-    volts, amps = table
+# TESTER'S PROCEDURE
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    levels = np.interp(times, time, value)
+    return float(np.trapezoid(levels, times) / (stop - start))
+
+
+def drifting_step(time, value, quiet_start, t_step, settled_start, settled_stop, points=1000):
+    """Mean of a waveform over the settled window after t_step, less the line that it followed over the quiet
+    window before t_step, so that a baseline still recovering through the AC coupling does not count."""
+    if not quiet_start < t_step <= settled_start < settled_stop:
+        raise MeasureError("the quiet window must come before the step and the settled window after it")
+    if quiet_start < time[0] or settled_stop > time[-1]:
+        raise MeasureError(f"window {quiet_start:g} to {settled_stop:g} s lies outside the run")
+    quiet = np.linspace(quiet_start, t_step, points)
+    slope, offset = np.polyfit(quiet - t_step, np.interp(quiet, time, value), 1)
+    settled = np.linspace(settled_start, settled_stop, points)
+    baseline = offset + slope * (settled - t_step)
+    return float(np.mean(np.interp(settled, time, value) - baseline))
+
+
+def responsivity(dic, pin_dbm, v_bias, pedestal, base_gain, table, temp_c):
+    """RF responsivity of a burst, its prediction from the held bias by the square law, and their error in dB."""
+    measured = dic / dbm_to_watts(pin_dbm)
     try:
-        predicted = predicted_responsivity(values["v_bias"], (volts, amps), values["pedestal"],
-                                           values["base_gain"], temp_c, values["pin_dbm"])
+        predicted = predicted_responsivity(v_bias, table, pedestal, base_gain, temp_c, pin_dbm)
         error = error_db(predicted, measured)
     except ValueError as problem:
         raise MeasureError(str(problem)) from None
@@ -138,29 +157,10 @@ def vdd():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("decode", "wake", "startup", "responsivity"):
-        raise MeasureError("usage: post.py decode|wake|startup|responsivity")
+    if len(argv) != 2 or argv[1] not in ("decode", "wake", "startup"):
+        raise MeasureError("usage: post.py decode|wake|startup")
     bench = argv[1]
     folder = run_folder()
-    if bench == "responsivity":
-        values = read_times(os.path.join(folder, "responsivity_values.txt"))
-        table = read_table(os.path.join(folder, "responsivity_bias.txt"))
-        try:
-            temp_c = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError):
-            raise MeasureError("SIGNOFF_TEMP is not set") from None
-        if len(table) != 2:
-            raise MeasureError("the bias table needs a sweep and a current column")
-        sweep, currents = table.values()
-        measured, predicted, error = responsivity(values, (sweep, currents), temp_c)
-        for name in ("dv_step", "step"):
-            if name not in values:
-                raise MeasureError(f"values missing: {name}")
-        print(f"rf_a_per_w = {measured:.6g}")
-        print(f"predicted_a_per_w = {predicted:.6g}")
-        print(f"transimpedance_kohm = {transimpedance(values['dv_step'], values['step']) / 1e3:.6g}")
-        print(f"error_db = {error:.4f}")
-        return
     if bench == "startup":
         table = read_table(os.path.join(folder, "startup_ic.txt"))
         current = next(values for name, values in table.items() if name != "time")

@@ -38,5 +38,11 @@ def test_missing_log_fails(tmp_path):
 
 def test_table_row():
     figures = dict(points_per_cycle=17.5, dic_ua=11.44, points_per_cycle_half=35.2, dic_half_ua=11.30, change_db=-0.107)
-    row = convergence.table([(("decode", 2, -15), figures)]).splitlines()[-1]
-    assert row == "| decode | trapezoidal, reltol 1e-3, trtol 0.3 | boosted | -15 dBm | 17.5 | 11.44 | 35.2 | 11.3 | -0.107 dB |"
+    row = convergence.table([((2, -15, 1.0, False), figures)]).splitlines()[-1]
+    assert row == ("| boosted | -15 dBm | trapezoidal, reltol 1e-3, trtol 1 | no | 17.5 | 11.44 | 35.2 | 11.3 "
+                   "| -0.107 dB |")
+
+
+def test_every_compared_decode_point_is_checked():
+    compared = {(mode, pin) for mode, pin, _, checked in convergence.POINTS if checked}
+    assert compared == {(1, -30), (2, -30), (2, -50)}

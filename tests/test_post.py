@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import post  # noqa: E402
+from bugwake_model import thermal_voltage  # noqa: E402
 
 VDD = 1.2
 T_HOLD = 25e-6
@@ -136,53 +138,92 @@ def test_main_prints_errors(tmp_path, monkeypatch, capsys):
 
 
 # RESPONSIVITY
-def responsivity_case(dic_rf):
+# A table of 1 uA at 0.6 V and 25.9 mV a neper reads 19.5 uA at v_bias, and the 0.5 uA pedestal makes it 20 uA. A
+# base gain of V_T / 20 mV puts V_T at the base at -30 dBm, where the source's peak is 20 mV, so the square law
+# gives 20 uA / 4 = 5 uA for 1 uW, 5 A/W.
+def responsivity_case():
     volts = np.linspace(0.6, 0.9, 31)
     amps = 1e-6 * np.exp((volts - 0.6) / 0.0259)
     v_bias = 0.6 + 0.0259 * np.log(19.5)
-    values = {"dic_rf": dic_rf, "pin_dbm": -30.0, "v_bias": v_bias, "pedestal": 0.5e-6,
-              "base_gain": post.thermal_voltage(27) / 20e-3}
-    return values, (volts, amps)
+    return dict(pin_dbm=-30.0, v_bias=v_bias, pedestal=0.5e-6, base_gain=thermal_voltage(27) / 20e-3,
+                table=(volts, amps), temp_c=27)
 
 
 def test_responsivity_of_a_square_law_stage():
-    values, table = responsivity_case(5e-6)
-    measured, predicted, error = post.responsivity(values, table, 27)
+    measured, predicted, error = post.responsivity(5e-6, **responsivity_case())
     assert measured == pytest.approx(5.0)
     assert predicted == pytest.approx(5.0, rel=1e-3)
     assert error == pytest.approx(0.0, abs=0.01)
 
 
-@pytest.mark.parametrize("dic_rf", [2.5e-6, 10e-6])
-def test_responsivity_error_either_way(dic_rf):
-    values, table = responsivity_case(dic_rf)
-    assert post.responsivity(values, table, 27)[2] == pytest.approx(6.02, abs=0.02)
+def test_responsivity_adds_the_pedestal_back():
+    case = responsivity_case()
+    case["pedestal"] = 0.0
+    assert post.responsivity(5e-6, **case)[1] == pytest.approx(5.0 * 19.5 / 20, rel=1e-3)
 
 
-def test_responsivity_missing_value_fails():
-    values, table = responsivity_case(5e-6)
-    del values["v_bias"]
-    with pytest.raises(post.MeasureError):
-        post.responsivity(values, table, 27)
+@pytest.mark.parametrize("dic", [2.5e-6, 10e-6])
+def test_responsivity_error_either_way(dic):
+    assert post.responsivity(dic, **responsivity_case())[2] == pytest.approx(6.02, abs=0.02)
 
 
 def test_responsivity_with_falling_current_fails():
-    values, table = responsivity_case(-5e-6)
     with pytest.raises(post.MeasureError):
-        post.responsivity(values, table, 27)
+        post.responsivity(-5e-6, **responsivity_case())
 
 
-def test_responsivity_main_prints_figures(tmp_path, monkeypatch, capsys):
-    values, (volts, amps) = responsivity_case(5e-6)
-    values.update({"dv_step": -20e-3, "step": 50e-9})
-    (tmp_path / "responsivity_values.txt").write_text("".join(f"{k} {float(v)!r}\n" for k, v in values.items()))
-    with open(tmp_path / "responsivity_bias.txt", "w") as handle:
-        handle.write(" v-sweep ic\n")
-        for volt, amp in zip(volts, amps):
-            handle.write(f" {volt:.8e} {amp:.8e}\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    post.main(["post.py", "responsivity"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert float(printed["transimpedance_kohm"]) == pytest.approx(-400.0)
-    assert float(printed["error_db"]) == pytest.approx(0.0, abs=0.01)
+def test_held_bias_outside_the_table_fails():
+    case = responsivity_case()
+    case["v_bias"] = 0.95
+    with pytest.raises(post.MeasureError):
+        post.responsivity(5e-6, **case)
+
+
+# TESTER'S READINGS
+def test_window_mean_weighs_time_not_samples():
+    # A ramp sampled ten times as densely in its first half still averages to its middle.
+    time = np.concatenate([np.linspace(0.0, 1e-6, 1001)[:-1], np.linspace(1e-6, 2e-6, 101)])
+    ramp = 0.5 + 0.1 * time / 2e-6
+    assert post.window_mean(time, ramp, 0.0, 2e-6) == pytest.approx(0.55, abs=1e-9)
+    assert post.window_mean(time, ramp, 0.5e-6, 1.5e-6) == pytest.approx(0.55, abs=1e-9)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(post.MeasureError):
+        post.window_mean(time, time, 0.5e-6, 2e-6)
+    with pytest.raises(post.MeasureError):
+        post.window_mean(time, time, 0.6e-6, 0.5e-6)
+
+
+def drifting(step, drift, t_step=10e-6, stop=12e-6):
+    """A baseline recovering at drift volts a second, with a step that settles with 0.1 us."""
+    time = np.arange(0.0, stop, 5e-9)
+    rise = np.where(time > t_step, 1 - np.exp(-(time - t_step) / 0.1e-6), 0.0)
+    return time, 0.6 + drift * (time - t_step) + step * rise
+
+
+@pytest.mark.parametrize("step", [20e-3, -20e-3])
+@pytest.mark.parametrize("drift", [5e3, -5e3, 0.0])
+def test_step_against_a_drifting_baseline(step, drift):
+    # Without the baseline's line, a drift of 5 mV/us would add 6.25 mV to the reading 1 to 1.5 us after the step.
+    time, level = drifting(step, drift)
+    assert post.drifting_step(time, level, 8e-6, 10e-6, 11e-6, 11.5e-6) == pytest.approx(step, abs=1e-5)
+
+
+def test_step_on_an_exponential_recovery():
+    # 50 mV recovering with 20 us: a line over the 2 us before the step misses its curve by 0.18 mV 1 to 1.5 us
+    # later, where the plain difference would be 1.8 mV off.
+    time = np.arange(0.0, 12e-6, 5e-9)
+    level = 0.6 - 0.05 * np.exp(-time / 20e-6) + np.where(time > 10e-6, 20e-3, 0.0)
+    assert post.drifting_step(time, level, 8e-6, 10e-6, 11e-6, 11.5e-6) == pytest.approx(20e-3, abs=0.25e-3)
+
+
+def test_step_windows_out_of_order_or_outside_the_run_fail():
+    time, level = drifting(20e-3, 5e3)
+    with pytest.raises(post.MeasureError):
+        post.drifting_step(time, level, 10.5e-6, 10e-6, 11e-6, 11.5e-6)
+    with pytest.raises(post.MeasureError):
+        post.drifting_step(time, level, 8e-6, 10e-6, 9.5e-6, 11.5e-6)
+    with pytest.raises(post.MeasureError):
+        post.drifting_step(time, level, 8e-6, 10e-6, 11e-6, 13e-6)

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -89,3 +90,27 @@ def test_unequal_trips_in_the_other_order(tmp_path):
 def test_failing_runs_fail(tmp_path, overrides):
     with pytest.raises((MeasureError, AssertionError)):
         run_stub(tmp_path, overrides)
+
+
+# SHUNT COPIES
+# The bench drives bb_amp from copies of det_core's shunt, replica and decoupling, which must stay det_core's.
+COPIED = ["xrshunt1", "xrshunt2", "xcdecouple", "xcrep"] + [f"xrrep{unit}" for unit in range(1, 21)]
+
+
+def line(path, name):
+    with open(ROOT / path) as handle:
+        found = [text for text in handle if text.split()[:1] == [name]]
+    assert len(found) == 1, f"{path}: {len(found)} lines for {name}"
+    return found[0].split(";")[0]
+
+
+def params(text):
+    return dict(re.findall(r"(\w+)=(\S+)", text))
+
+
+def test_slicer_bench_shunts_match_det_core():
+    for name in COPIED:
+        core, copy = line("circuits/det_core.sp", name), line("benches/slicer.sp", name)
+        model = 3 if name.startswith("xc") else 4
+        assert core.split()[model] == copy.split()[model], name
+        assert params(core) == params(copy), name
