@@ -26,11 +26,11 @@ PROCEDURE_POINT = (1, -30.0)
 PROCEDURE_TIMES = ("t_select", "t_release", "t_step", "t_last", "pedestal", "test_step")
 
 # CARRIER SETTINGS
-# trtol of the trapezoidal rule at reltol 1e-3. The boosted -15 dBm burst is compared with no model and takes the
-# most steps, so it runs coarser (make convergence records how far its change moves at half the step).
-TR_TOL = 0.3
-TR_TOL_STRONG = 1.0
-STRONG_POINT = (2, -15.0)
+# trtol of the trapezoidal rule at reltol 1e-3 at each point. Where the model is compared, the change must move by
+# less than 0.2 dB when the step is halved (make convergence), and the boosted -50 dBm change converges slowest.
+# The boosted -15 dBm burst is compared with no model and runs at the default trtol, because its change lies above
+# the collector's ceiling and its steps are the most costly.
+TR_TOL = {(1, -30.0): 0.3, (2, -30.0): 0.3, (2, -50.0): 0.1, (2, -15.0): 7.0}
 
 # READING WINDOWS
 # The held bias is read over the last READ before atest_sel falls. The baseline is fitted over QUIET before the
@@ -112,8 +112,9 @@ def main():
     mode = int(setting("SIGNOFF_RX_MODE"))
     pin_dbm = setting("SIGNOFF_PIN_DBM")
     with_procedure = (mode, pin_dbm) == PROCEDURE_POINT
-    options = {"cold": int(temp_c < 0), "procedure": int(with_procedure),
-               "tr_tol": TR_TOL_STRONG if (mode, pin_dbm) == STRONG_POINT else TR_TOL}
+    if (mode, pin_dbm) not in TR_TOL:
+        raise MeasureError(f"no carrier setting for rx_mode {mode} at {pin_dbm:g} dBm")
+    options = {"cold": int(temp_c < 0), "procedure": int(with_procedure), "tr_tol": TR_TOL[(mode, pin_dbm)]}
 
     if os.environ.get("SIGNOFF_SEED"):
         figures, blocks = sample_run(folder, header, netlist, mode, options)

@@ -29,8 +29,9 @@ brf rf_src 0 v={amp_rf}*v(envelope)*sin(2*pi*carrier*time)
 rsource rf_src rfin 50
 
 * CARRIER SETTING
-* The trapezoidal rule at reltol 1e-3 and tr_tol. With halved=1 the burst runs again at an eighth of tr_tol, which
-* halves the step, since the rule's truncation error grows with its cube (make convergence).
+* The trapezoidal rule at reltol 1e-3 and tr_tol, which decode.py sets for each point. With halved=1 the burst
+* runs again at an eighth of tr_tol, which halves the step, because the rule's truncation error grows with its cube
+* (make convergence).
 .options method=trap reltol=1e-3
 .control
 save @q.xdut.xrf.xstage1.xqdet.qnpn13g2[ic] @q.xdut.xrf.xstage4.xqdet.qnpn13g2[ic]

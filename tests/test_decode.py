@@ -194,7 +194,7 @@ def test_responsivity_error_either_way(run, monkeypatch, capsys):
     assert errors == pytest.approx([6.0206, 6.0206], abs=1e-3)
 
 
-@pytest.mark.parametrize("mode, pin, tolerance", [(2, -30.0, "0.3"), (2, -50.0, "0.3"), (2, -15.0, "1.0")])
+@pytest.mark.parametrize("mode, pin, tolerance", [(2, -30.0, "0.3"), (2, -50.0, "0.1"), (2, -15.0, "7.0")])
 def test_other_points_leave_the_procedure_out(run, monkeypatch, capsys, mode, pin, tolerance):
     monkeypatch.setenv("SIGNOFF_RX_MODE", f"{mode}.0")
     monkeypatch.setenv("SIGNOFF_PIN_DBM", str(pin))
@@ -265,6 +265,13 @@ def test_procedure_without_its_times_fails(run):
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("t_step")))
     with pytest.raises(post.MeasureError):
         decode.main()
+
+
+def test_point_without_a_carrier_setting_fails(run, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", "-40.0")
+    with pytest.raises(post.MeasureError):
+        decode.main()
+    assert not os.listdir(run / "record")
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_TEMP", "SIGNOFF_RX_MODE", "SIGNOFF_PIN_DBM"])
