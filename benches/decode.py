@@ -27,9 +27,10 @@ PROCEDURE_TIMES = ("t_select", "t_release", "t_step", "t_last", "pedestal", "tes
 
 # CARRIER SETTINGS
 # trtol of the trapezoidal rule at reltol 1e-3 at each point. Where the model is compared, the change must move by
-# less than 0.2 dB when the step is halved (make convergence), and the boosted -50 dBm change converges slowest.
-# The boosted -15 dBm burst is compared with no model and runs at the default trtol, because its change lies above
-# the collector's ceiling and its steps are the most costly.
+# less than 0.2 dB when the step is halved (make convergence), and the boosted -50 dBm change, which passes four
+# tanks, converges slowest. The boosted -15 dBm change is compared with no model and runs at the default trtol,
+# about 12 points a cycle, where it reads about 0.7 dB low. The decode cannot see that, because the injection
+# passes no more than about 17 uA into R_sh at tt, at -30 dBm as at -15 dBm.
 TR_TOL = {(1, -30.0): 0.3, (2, -30.0): 0.3, (2, -50.0): 0.1, (2, -15.0): 7.0}
 
 # READING WINDOWS
