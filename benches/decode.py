@@ -35,8 +35,8 @@ TR_TOL = {(1, -30.0): 0.3, (2, -30.0): 0.3, (2, -50.0): 0.1, (2, -15.0): 7.0}
 
 # READING WINDOWS
 # The held bias is read over the last READ before atest_sel falls. The baseline is fitted over QUIET before the
-# step, which starts at least 1.5 us after the atest_sel kick has settled, and the step is read from SETTLE after
-# it to the end of the run.
+# step, which starts 2 us after atest_sel falls, once its kick has settled, and the step is read from SETTLE after
+# the step to the end of the run.
 READ = 0.5e-6
 QUIET = 2e-6
 SETTLE = 1e-6
