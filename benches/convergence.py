@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from decode import TR_TOL  # noqa: E402
+from decode import SAMPLE_TR_TOL, TR_TOL  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMIT_DB = 0.2
@@ -15,7 +15,7 @@ LIMIT_DB = 0.2
 # Each runs decode's own RF deck at its trtol and again at an eighth of it. Only those compared must hold within
 # LIMIT_DB.
 POINTS = [(1, -30, TR_TOL[(1, -30.0)], True), (2, -30, TR_TOL[(2, -30.0)], True), (2, -50, TR_TOL[(2, -50.0)], True),
-          (2, -15, TR_TOL[(2, -15.0)], False)]
+          (2, -15, TR_TOL[(2, -15.0)], False), (2, -50, SAMPLE_TR_TOL[(2, -50.0)], False)]
 FIGURES = ("points_per_cycle", "dic_ua", "points_per_cycle_half", "dic_half_ua", "change_db")
 MODES = {1: "low-power", 2: "boosted"}
 

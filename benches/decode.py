@@ -33,6 +33,11 @@ PROCEDURE_TIMES = ("t_select", "t_release", "t_step", "t_last", "pedestal", "tes
 # passes no more than about 17 uA into R_sh at tt, at -30 dBm as at -15 dBm.
 TR_TOL = {(1, -30.0): 0.3, (2, -30.0): 0.3, (2, -50.0): 0.1, (2, -15.0): 7.0}
 
+# A boosted -50 dBm sample is compared with no model, only decoded, so it runs at trtol 0.3, about half the CPU of
+# trtol 0.1. Its change read 0.17 dB below trtol 0.1 and about 0.5 dB below the extrapolated value at tt, so
+# the injected step is smaller and the decode harder.
+SAMPLE_TR_TOL = {**TR_TOL, (2, -50.0): 0.3}
+
 # READING WINDOWS
 # The held bias is read over the last READ before atest_sel falls. The baseline is fitted over QUIET before the
 # step, which starts 2 us after atest_sel falls, once its kick has settled, and the step is read from SETTLE after
@@ -113,11 +118,13 @@ def main():
     mode = int(setting("SIGNOFF_RX_MODE"))
     pin_dbm = setting("SIGNOFF_PIN_DBM")
     with_procedure = (mode, pin_dbm) == PROCEDURE_POINT
-    if (mode, pin_dbm) not in TR_TOL:
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    tolerances = SAMPLE_TR_TOL if sample else TR_TOL
+    if (mode, pin_dbm) not in tolerances:
         raise MeasureError(f"no carrier setting for rx_mode {mode} at {pin_dbm:g} dBm")
-    options = {"cold": int(temp_c < 0), "procedure": int(with_procedure), "tr_tol": TR_TOL[(mode, pin_dbm)]}
+    options = {"cold": int(temp_c < 0), "procedure": int(with_procedure), "tr_tol": tolerances[(mode, pin_dbm)]}
 
-    if os.environ.get("SIGNOFF_SEED"):
+    if sample:
         figures, blocks = sample_run(folder, header, netlist, mode, options)
     else:
         figures, blocks = corner_run(folder, header, netlist, mode, options)

@@ -15,6 +15,7 @@ DETECTOR = {"low-power": "vdet1", "boosted": "vdet4"}
 BASEBAND = ("v(xdut.xanalog.vbbp)", "v(xdut.xanalog.vbbn)")
 DOUT = "v(dout)"
 LEAD = 0.5e-6
+TAIL = 2e-6
 
 
 def column(table, name, path):
@@ -33,11 +34,13 @@ def draw(plot_file, times_file, mode, run_label):
     baseband = column(table, BASEBAND[0], plot_file) - column(table, BASEBAND[1], plot_file)
     dout = column(table, DOUT, plot_file)
 
-    # Window from just before hold
+    # Window from just before hold to the end of the pattern's tail
+    # A low-power run at -30 dBm goes on with the tester's procedure in a second hold, which is left out.
     t_hold, t_pattern = times["t_hold"], times["t_pattern"]
-    if not table["time"][0] <= t_hold - LEAD < t_pattern + len(PATTERN) * BIT <= table["time"][-1]:
+    t_end = t_pattern + len(PATTERN) * BIT
+    if not table["time"][0] <= t_hold - LEAD < t_end <= table["time"][-1]:
         raise MeasureError(f"{plot_file} does not cover the hold edge and the whole pattern")
-    window = table["time"] >= t_hold - LEAD
+    window = (table["time"] >= t_hold - LEAD) & (table["time"] <= t_end + TAIL)
     time_us = (table["time"][window] - t_hold) * 1e6
     edges_us = [(t_pattern + index * BIT - t_hold) * 1e6 for index in range(len(PATTERN) + 1)]
 

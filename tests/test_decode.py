@@ -224,6 +224,15 @@ def test_sample_keeps_every_run_in_one_deck(run, monkeypatch, capsys):
     assert figures["transimpedance_kohm"] == pytest.approx(400, rel=1e-3)
 
 
+@pytest.mark.parametrize("mode, pin, tolerance", [(1, -30.0, "0.3"), (2, -50.0, "0.3")])
+def test_sample_carrier_setting(run, monkeypatch, mode, pin, tolerance):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setenv("SIGNOFF_RX_MODE", f"{mode}.0")
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", str(pin))
+    decode.main()
+    assert f".param tr_tol={tolerance}" in deck_lines(run, "decode_sample")
+
+
 def test_sample_stage_deck_runs_on_the_nominal_sections(run, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     decode.main()

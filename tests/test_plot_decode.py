@@ -53,7 +53,13 @@ def test_detecting_stage_baseband_sign_and_time_origin(tmp_path, mode, node):
     assert np.allclose(dout.get_ydata(), 1.2)
     time_us = vdet.get_xdata()
     assert -0.5 <= time_us[0] < -0.45
-    assert time_us[-1] == pytest.approx(7.5)
+    assert time_us[-1] == pytest.approx(7.0, abs=0.05)
+
+
+def test_window_stops_at_the_pattern_tail_before_the_procedure(tmp_path):
+    plot_file, times_file = write_run(tmp_path, deck_vectors(), stop=T_PATTERN + 20e-6)
+    time_us = plot_decode.draw(str(plot_file), str(times_file), "low-power", "test run").axes[0].lines[0].get_xdata()
+    assert 6.9 < time_us[-1] <= 7.0
 
 
 def test_a_missing_vector_fails(tmp_path):
