@@ -16,8 +16,9 @@ CPU_LINE = re.compile(r"took ([0-9.]+) s of CPU")
 SCOPE = {
     "wake": "whole circuit: power-up, 25 us of tracking, a 300 ns burst at -30 dBm and 2.5 us after it",
     "decode": "analog level with the 30 ns burst, the model's stage deck, then the whole circuit with the pattern "
-              "and, at -30 dBm in low-power mode, the tester's procedure",
-    "decode, samples": "analog level: the 30 ns burst, the pattern and the procedure in one deck, then the stage deck",
+              "and, at -30 dBm in low-power mode, the tester's procedure in a second hold",
+    "decode, samples": "analog level: the 30 ns burst, the pattern and, at -30 dBm in low-power mode, the procedure "
+                       "in one deck, then the stage deck",
     "stage_startup": "whole circuit: two supply ramps and two mode changes",
     "startup": "whole circuit: supply ramp and 45 us of tracking",
     "startup, samples": "the same as startup, on one mismatch sample",
@@ -29,8 +30,9 @@ SCOPE = {
     "atest": "test path: AC loop gains",
     "loop": "bias loop: AC loop gains",
     "bbamp": "baseband amplifier: AC loop gains",
-    "model": "detector chain: DC, AC and .noise in two modes, the slicer with three mismatch samples, the hold "
-             "edge, then three 34 ns bursts of the RF path bounded to 1/32 of a cycle",
+    "model": "detector chain: DC, AC and .noise in two modes, the slicer with three mismatch samples and the hold "
+             "edge in two modes",
+    "hold_fall": "control logic's transistors: twelve mode changes during hold, each followed by a hold fall",
     "slicer": "baseband and slicer: a slow trip sweep, then a bisection of the least step that trips dout",
     "hold_edge": "analog level: 25 us of tracking, then 1 us of hold",
     "iref_source": "bias generator fed by a PMOS mirror: operating point at two temperatures",
