@@ -67,28 +67,59 @@ Operation
 ---------
 
 A wake-up starts with `hold` low for at least 20 us after the supply and mode are set, so the loop settles the
-detector current. Raising `hold` freezes the bias, and the receiver decodes from 1 us after that edge. Mode, `test_en`
-and `atest_sel` are latched while `hold` is low and kept while it is high, so a pin change during hold takes effect at
-the next tracking phase. The pins are asynchronous to `hold`, but each must be stable from 2 ns before the rising edge
-of `hold` to 2 ns after it, and `rst_n` must rise outside that window too. The routed logic meets this with about 1.9
-ns to spare at the slow and fast corners (flow bench). The tracking phase should be repeated often enough that the
-held current stays within its droop figure (100 us at 85 C is the specified hold).
+detector current. Raising `hold` freezes the bias, and the receiver decodes from 1 us after that edge. Mode and
+`test_en` are latched while `hold` is low and kept while it is high, so a change of either during hold takes effect
+at the next tracking phase. `atest_sel` is not latched. It steers the test multiplexer at once, also during hold, so
+a tester reads the held bias and then the baseband output within one hold. The pins are asynchronous to `hold`, but
+mode, `test_en` and the rise of `rst_n` must be stable from 2 ns before the rising edge of `hold` to 2 ns after it.
+The routed logic meets this with about 1.9 ns to spare at the slow and fast corners (flow bench). The tracking phase
+should be repeated often enough that the held current stays within its droop figure (100 us at 85 C is the
+specified hold).
+
+The bias loop tracks while its strobe `trk` is high, which is only while `hold` is low and the latches hold the wake
+mode that the pins select. After a mode change during hold, `trk` therefore rises only after the newly latched
+stage has switched to detecting, and it never pulses when `hold` falls into a mode that does not wake (hold_fall
+bench). `rst_n` low holds every control output low.
 
 Test mode
 ---------
 
 Production testers have no 24 GHz source. With `test_en` high in a wake mode, a cascoded NMOS mirror copies `itest`
-into vdet of the detecting stage, and a unity-gain buffer drives `atest` from the baseband output or the held base
-bias. The pedestal flows while the loop tracks, so the loop lowers the detector current by the pedestal, and the
-model adds it back. The tester predicts the RF response as follows:
+into vdet of the detecting stage, and a unity-gain buffer drives `atest` from the baseband output (`atest_sel` low)
+or the held base bias (`atest_sel` high). The pedestal flows while the loop tracks, so the loop lowers the detector
+current by the pedestal, and the prediction adds it back.
 
-- read the held base bias at atest (`atest_sel` high), which gives the detector current through the model's table
-  for this process, and add the pedestal back;
-- take the base voltage per volt of source EMF from the model of the input match;
-- apply the square law I_c0 (v_be/V_T)^2/4 for the detector current change at the power of interest;
-- inject a step through itest and read the baseband output at atest (`atest_sel` low), which gives the transimpedance
-  that turns the predicted current change into a baseband voltage. Switching `atest_sel` kicks the detector node and
-  the baseband, which settle within about 1.5 us at ff_hot, so the step should come at least 4 us after the switch.
+The tester predicts the low-power RF responsivity through the pins alone, in one hold that starts from a fresh
+tracking phase. A baseband that has just carried large '1's is still recovering through its coupling and reads a
+step several times too small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Pins
+     - Time from the rising edge of `hold`
+   * - track
+     - mode 01, `test_en` high, `itest` at its 0.5 uA pedestal, `hold` low
+     - at least 20 us after power-up, or 5 us after an earlier hold
+   * - read the held bias
+     - `atest_sel` high, `atest` averaged over the last 0.5 us
+     - 1 to 3 us
+   * - release
+     - `atest_sel` low
+     - 3 us
+   * - inject a step
+     - `itest` 50 nA above the pedestal
+     - 7 us
+   * - read the step
+     - `atest` averaged from 1 us after the step, less a line fitted over the 2 us before it
+     - 8 to 8.5 us
+
+The held bias gives the detector current through the model's table for the process corner, and the pedestal is
+added back. The base voltage per volt of source EMF comes from the model of the input match, and the square law
+I_c0 (v_be/V_T)^2/4 gives the detector current change at the power of interest. Switching `atest_sel` kicks the
+detector node and the baseband, which settle within about 1.5 us at ff_hot, so the step comes 4 us after the switch.
+The step over 50 nA is the transimpedance that turns a predicted current change into a baseband voltage at `atest`.
 
 Electrical characteristics
 --------------------------

@@ -151,6 +151,22 @@ Model
   margin of about 11 dB at tt. The planted fault draws both sides at a tenth, which cuts the gain to 0.57 and moves
   the sensitivity from -60.3 to -38.0 dBm (scratch runs of the model's stage deck at tt).
 
+- **Sensitivity short of its definition.** The model took 12 dB SNR as 20 log of the change over sigma, a change of
+  3.98 sigma. The specification's 12 dB is the average signal power over the noise power, which with equal ones and
+  zeros needs 5.63 sigma. The SNR point rose by 1.5 dB in input power, and it now sets sens_boost at tt and
+  ss_cold (-60.45 and -58.71 dBm, from -61.31 and -60.21; `signoff sim` of the model bench at each corner).
+- **Slicer deck reloaded for every run.** Each bisection run of the slicer deck reloaded the circuit with
+  alterparam and reset, about 1.1 s of a 2.5 to 3.5 s run. The step and the sweep are now voltage-controlled current
+  sources that the control block changes with alter, and a mismatch sample is searched within 32 steps of the
+  nominal trip, so the four slicer runs of a corner took 100 to 120 s against 172 s. The trip currents did not
+  change. Seed 1 at ss_cold then stopped on "timestep too small" at a 61.5 nA step, which read as "no trip". A
+  1 pS shunt from every node of the slicer deck carries it through, and a sample whose narrow search fails is
+  searched again over the whole range.
+- **Model bench without a carrier.** The decode bench now compares the model with its own burst, so the model
+  bench runs only block simulations (171 to 210 s of CPU a corner in `signoff sim` on a loaded machine). The
+  planted fault interstage_cap_side moves sens_boost to -38.2, -37.1 and -38.3 dBm at tt, ss_cold and ff_hot
+  (throw-away copy with the patch, same command).
+
 Control logic
 -------------
 
@@ -167,6 +183,19 @@ Control logic
   routed cells and their connections equal build/wurx_ctrl.v.
 - **Latch slack reads zero.** OpenSTA gives a slack of 0 at a latch D pin whenever the data arrive while the latch
   is open, so the flow script takes the setup margin from the time borrowed against the largest borrow.
+
+- **trk led the latched mode.** trk was wake & ~hold, so when hold fell after a mode change during hold it rose
+  before the latches had passed the new mode. With low-power mode held and the pins at 11 it was high for 565 ps at
+  tt (923 at ss_cold, 401 at ff_hot), and with the pins at 10 it rose 431 ps before det4 (hold_fall deck on a
+  throw-away copy of the old RTL). trk is now built from two nand3b cells and an a21oi instantiated in the RTL,
+  each term the latched det1 or det4 with the pins of its own mode, because synthesis could otherwise map it to
+  ~hold & wake & (mode_q == mode), in which one latch bit raises the equality as it drops wake. The deck gives no
+  pulse at any corner, and trk rises 203 to 535 ps after det1 or det4. flow/synth.ys reads the Liberty before
+  hierarchy so that the instances stay cells.
+- **A test that read an instance name.** tests/test_flow.py checked that cell _12_ latched mode[0], and the
+  unlatched atest_sel renumbered the cells. It now checks that the latches hold mode[0], mode[1] and test_en. It
+  had also skipped itself when the logic netlist was missing on a fresh clone. `make test` now builds the netlist
+  first, and the test fails without it.
 
 Benches
 -------
@@ -239,6 +268,22 @@ Benches
   empties the bench's folder, which lost the tt run that the halving read, so make model-corners runs the three
   corners in one call.
 
+- **Procedure in the pattern's hold.** The tester's procedure first ran after the pattern in the same hold. The
+  50 nA step then read 63 kOhm against 357 kOhm in a fresh hold, because 8 us after a -30 dBm pattern the baseband
+  is still recovering through its coupling (vbbp - vbbn near -0.55 V) and sits outside its linear range (decode
+  bench at tt). The procedure now runs in a second hold after 5 us of tracking, which pre-charges the baseband
+  again. The held bias read 726.49 mV in both holds.
+- **Bursts started from the operating point.** A burst that starts from the operating point 3 ns after a hold
+  edge, as the model's and the responsivity bench's bursts did, meets the hold-edge kick. The detector current dips
+  from 20.46 to 19.30 uA 2 ns after the edge and recovers over about 300 ns, and a low-power run that started this
+  way idled at 18.96 uA against 20.43 uA after 25 us of tracking (scratch runs of the former convergence deck at
+  tt). decode's bursts start 1 us after hold from a tracked loop, and the convergence check runs decode's own deck.
+- **Slow convergence at boosted -50 dBm.** The boosted change at -50 dBm passes four tanks and converges about
+  first-order in the step: 1.476, 1.493 and 1.505 uA at trtol 0.3, 0.15 and 0.1 (26, 32 and 36 points a cycle),
+  and the halving check moved it by 0.235, 0.198 and 0.160 dB (`make convergence` points at tt). The corner runs
+  use trtol 0.1, and the series extrapolates to about 1.56 uA, so that figure is still about 0.3 dB low. The
+  samples, which only decode, run at trtol 0.3, whose lower change makes the decode harder.
+
 Bad inputs
 ----------
 
@@ -270,6 +315,16 @@ Open findings
 - **CI time.** The whole CI run took 325 CPU-minutes against 200 (run H of the README; 304 in run G), 262 before
   the model, logic and flow benches (run F). Every run ends within its time: decode's longest took 13.6 minutes
   against 20, a model run 11.4 and wake 32.6 against 45. The total stands in the pending list.
+- **Test injection saturates.** The injection mirror passes no more than about 17 uA into R_sh at tt: vdet4 falls
+  by the same 0.256 V during a '1' injected at the -30 dBm change (59.8 uA) and at the -15 dBm change (66 uA), so
+  decode_boost at both powers tests the mirror's compliance, not the burst's change (decode bench at tt). Every
+  decode row still decodes with no error.
+- **Complete design, open cases.** The review of the complete design found the slicer's trip 2.8 to 3.6 noise
+  sigmas above the baseline (G2), bias-line 1/f noise above the detector's floor (G13), supply ripple reaching the
+  slicer through vdet against vrep (G1), a baseband without resistive feedback (G3), the test buffer loading one
+  slicer input (G4), slicer offset and hold-edge step taken from three samples without a statistic (G6), a model
+  ceiling above vdd/R_sh (G7), det_core's RF return drawn far from its port (G8) and a repeated unbalanced pattern
+  that walks the baseline (G12). They are not mended yet.
 
 Closed findings
 ---------------

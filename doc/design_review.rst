@@ -242,3 +242,57 @@ Run H is the final CI run of this round (README), and the crossings are in `doc/
      - moderate
      - They stay. det_core had no estimated loads inside it, so the extraction adds to the schematic's loads.
      - lna, decode (run H)
+
+Review of the complete design
+-----------------------------
+
+The complete design was reviewed as built at commit 5939347, from its netlists, benches, model, logic, flow and
+layout script, with one model bench and small scratch decks run at tt and ff_hot and a whole `.ci/run` repeated.
+The table keeps the cases that this round closed. The others (G1 to G4, G6 to G8, G12 and G13: noise and threshold,
+supply ripple, the baseband's feedback, the test buffer's load, the model's ceiling, the RF return of det_core and
+the repeated pattern) are open and listed under open findings in `doc/design_notes.rst`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G5
+     - The model read 12 dB SNR as 20 log of the change over sigma, a change of 3.98 sigma, where the reference
+       paper's average signal power over noise power needs 5.63 sigma with equal ones and zeros.
+     - moderate
+     - The model's SNR is the average signal power over the noise power in 1 MHz. The SNR point moved by 1.5 dB in
+       input power and now sets the boosted sensitivity at tt and ss_cold. The sensitivity at a bit-error rate with
+       the slicer's threshold is not built yet.
+     - sens_boost, sens_lp (model bench, RUN_I), tests/test_model_stage.py
+   * - G9
+     - The tester's procedure reads the held bias and then the baseband step in one hold, but wurx_ctrl latched
+       atest_sel in hold, so the responsivity bench drove the internal asel net instead of the pin.
+     - serious
+     - atest_sel passes through wurx_ctrl unlatched to the test multiplexer, and mode and test_en stay latched. The
+       decode bench runs the procedure through the pins on the whole circuit at -30 dBm in low-power mode, in a
+       second hold after the pattern, because 8 us after a -30 dBm pattern the baseband is still recovering
+       through its coupling and reads a step about six times too small. The responsivity bench is gone.
+     - responsivity_lp (decode bench, RUN_I), logic_bench
+   * - G10
+     - With low-power mode held, the pins moved to 11 and hold falling, trk was high for 0.56 ns before the latched
+       mode dropped wake.
+     - minor
+     - trk is two nand3b cells and an a21oi instantiated in the RTL, each term the latched det1 or det4 with the
+       pins of its own mode, so trk rises only after the newly latched det1 or det4 and never for 00 or 11. A
+       transistor deck of the logic netlist with the bench's pin drivers gives no pulse at any corner (565, 923
+       and 401 ps with the former trk), and trk rises RUN_I_LAG ps after det1 or det4.
+     - hold_fall_trk_pulse and hold_fall_trk_order (own rows, hold_fall bench, RUN_I)
+   * - G11
+     - CI would take about 165 minutes on 2 cores. The same 30 ns burst ran in decode, the model bench and the
+       responsivity bench at each corner, and the fault aimed at the model reran 33 CPU-minutes of bursts.
+     - serious
+     - decode is the bench of one input power. Its burst on the analog level is the figure that the model is
+       compared with and that the tester's prediction is held to, and its samples run on the analog level in one
+       netlist. The model bench keeps no carrier (about 3 CPU-minutes a corner), so its fault reruns minutes.
+       RUN_I_CPU
+     - CPU table of the README (RUN_I)

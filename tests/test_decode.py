@@ -194,7 +194,7 @@ def test_responsivity_error_either_way(run, monkeypatch, capsys):
     assert errors == pytest.approx([6.0206, 6.0206], abs=1e-3)
 
 
-@pytest.mark.parametrize("mode, pin, tolerance", [(2, -30.0, "0.3"), (2, -50.0, "0.1"), (2, -15.0, "7.0")])
+@pytest.mark.parametrize("mode, pin, tolerance", [(2, -30.0, "3.0"), (2, -50.0, "0.1"), (2, -15.0, "7.0")])
 def test_other_points_leave_the_procedure_out(run, monkeypatch, capsys, mode, pin, tolerance):
     monkeypatch.setenv("SIGNOFF_RX_MODE", f"{mode}.0")
     monkeypatch.setenv("SIGNOFF_PIN_DBM", str(pin))

@@ -30,8 +30,9 @@ failures met on the way `doc/design_notes.rst`.
 | 10 | boosted | amplifies at 2 mA | amplify | detects at 20 uA | on, on stage 4 |
 | 11 | LNA | amplifies | amplify | amplifies | off |
 
-`rst_n` low forces the off state. Mode, `test_en` and `atest_sel` are latched while `hold` is low, so a change
-during hold takes effect at the next tracking phase.
+`rst_n` low forces the off state. Mode and `test_en` are latched while `hold` is low, so a change during hold takes
+effect at the next tracking phase. `atest_sel` only steers the test multiplexer and passes unlatched, so a tester can
+read the held bias and then the baseband output within one hold.
 
 ## Results
 
@@ -181,8 +182,8 @@ logic netlist and draws the core.
 |---|---|---|
 | `make loop-lock` | the startup bench in both wake modes at tt, plotted in build/loop_lock.png | about 1 minute |
 | `make wake` | a real 300 ns burst at -30 dBm through the whole circuit at tt, plotted in build/wake.png | about half an hour |
-| `make model-sweep` | the model bench at the three corners, then transistor points at more powers and the detector current change from -70 to -10 dBm in both modes, plotted in build/dic_*.png (records in `doc/model_records.rst`) | about 85 minutes on three cores, 30 minutes wall |
-| `make model-halving` | the model bench at the three corners, then the whole bench at tt again with every burst also at half its step | about 60 minutes |
+| `make model-sweep` | the model bench at the three corners, then its own transistor bursts at several powers in each mode and the detector current change from -70 to -10 dBm in both modes, plotted in build/dic_*.png (records in `doc/model_records.rst`) | about 36 CPU-minutes a corner |
+| `make convergence` | decode's burst at each input power and mode at tt, again at half its step, tabled in build/convergence.md | about 20 minutes of wall time a point |
 | `make logic-bench`, `make flow` | the logic's Icarus benches and its OpenROAD flow, in build/logic and build/flow | seconds, about a minute |
 | `make bench BENCH=decode CORNER=ss_cold` | one bench at one corner | |
 | `make signoff`, `make ci` | the whole sign-off, and what CI runs (`.ci/run` installs the packages first and then calls `make ci`) | |
