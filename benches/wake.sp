@@ -26,10 +26,11 @@ brf rf_src 0 v={amp_rf}*v(envelope)*sin(2*pi*carrier*time)
 rsource rf_src rfin 50
 
 * No figure of this bench is compared with the model, and its 300 ns burst is the longest run of CI, so the carrier
-* runs at about 11 points a cycle, coarser than decode's. On a 20 ns burst of this deck at tt, trtol 3 gave a
-* detector current change 0.45 dB above trtol 1 (18 points a cycle) for 32% less CPU; trtol 1 took 49 minutes for
-* the 300 ns burst, past the 45 that this run may take.
-.options method=trap reltol=1e-3 trtol=3
+* runs at ngspice's default trtol, about 8 points a cycle. On a 20 ns burst of this deck at tt that left vdet1 0.8 dB
+* further down than trtol 3 (11 points) for 25% less CPU, and the burst reaches dout 40 dB above the slicer's trip.
+* At trtol 3 the 300 ns run passed its 45 minutes on a loaded machine. A coarser reltol is no way out: at 4e-3 the
+* step jumped over the carrier and vdet1 hardly moved.
+.options method=trap reltol=1e-3 trtol=7
 .control
 save v(dout) v(xdut.xanalog.vdet1) v(xdut.xanalog.vbbp) v(xdut.xanalog.vbbn)
 set wr_vecnames
