@@ -126,9 +126,13 @@ Electrical characteristics
 
 Minimum and maximum are taken over the three corners of the specification, tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs), and typical is tt. Every figure
-comes from run H of the README, the CI run of commit 289d3f2, unless its source says otherwise. "Extracted" means
+comes from run J of the README, the CI run of commit 4a58f8e, unless its source says otherwise. "Extracted" means
 det_core extracted from its layout with every other block as its schematic, "schematic" a bench without det_core,
-and "model" the Python model with its parameters from block simulations at the same corner.
+and "model" the Python model with its parameters from block simulations at the same corner. Sensitivity is the
+input power at which the model's detector current change reaches 5.63 noise sigmas, which is 12 dB SNR in 1 MHz
+read as the average signal power over the noise power with equal ones and zeros, or the slicer's upper trip with
+its offset and the hold-edge step, whichever power is higher. The noise is taken at the slicer input and referred
+to detector current, from the coupling high-pass to 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -145,35 +149,35 @@ and "model" the Python model with its parameters from block simulations at the s
      - 21.01 uA
      - model bench, lock point of the detector chain, extracted
    * - detector current change, low-power, -30 dBm
-     - 8.47 uA
-     - 15.10 uA
-     - 24.84 uA
-     - model bench, last 10 ns of a 30 ns burst, extracted (ff_hot is the minimum)
+     - 8.44 uA
+     - 15.17 uA
+     - 25.21 uA
+     - decode bench, last 10 ns of a 30 ns burst on the analog level, extracted (ff_hot is the minimum)
    * - detector current change, boosted, -50 dBm
      - 1.06 uA
-     - 1.52 uA
-     - 2.08 uA
-     - model bench as above (ss_cold is the minimum)
+     - 1.50 uA
+     - 2.04 uA
+     - decode bench as above (ss_cold is the minimum)
    * - detector current change, boosted, -30 dBm
-     - 44.9 uA
-     - 59.2 uA
-     - 76.5 uA
-     - model bench as above, at the collector's ceiling
-   * - boosted sensitivity, 12 dB SNR in 1 MHz or the slicer's threshold
-     - -61.3 dBm
-     - -61.3 dBm
-     - -60.2 dBm
-     - model bench, model (the specification asks for -50 dBm)
-   * - low-power sensitivity, as above
-     - -53.1 dBm
-     - -50.7 dBm
+     - 44.5 uA
+     - 58.8 uA
+     - 76.3 uA
+     - decode bench as above, at the collector's ceiling
+   * - boosted sensitivity
+     - -61.2 dBm
+     - -60.4 dBm
+     - -58.7 dBm
+     - model bench, model (the specification asks for -50 dBm); the SNR point sets it at tt and ss_cold
+   * - low-power sensitivity
+     - -51.6 dBm
+     - -49.9 dBm
      - -47.0 dBm
      - model bench, model (stretch goal -40 dBm)
    * - model against transistors, detector current change (low-power -30, boosted -30, boosted -50 dBm)
      -
-     - 0.38, 0.07, 0.36 dB
-     - 0.93, 0.13, 0.40 dB
-     - model bench
+     - 0.34, 0.12, 0.47 dB
+     - 0.80, 0.23, 0.53 dB
+     - decode bench, the model's change for the same burst from the stage deck
    * - low-power supply current, iref included
      -
      - 55.6 uA
@@ -211,14 +215,14 @@ and "model" the Python model with its parameters from block simulations at the s
      - model bench, .noise of the detector chain in low-power mode, extracted (an estimate, because the chain is
        clocked by hold)
    * - slicer trips at its input (up, down)
-     - 56.9, 32.2 mV
-     - 64.7, 33.9 mV
-     - 67.3, 38.3 mV
+     - 56.7, 32.2 mV
+     - 63.9, 33.6 mV
+     - 67.5, 38.0 mV
      - slicer deck in the model bench, schematic
    * - slicer hysteresis, over three mismatch samples and nominal
      - 5.5 mV
-     - 30.8 mV
-     - 35.1 mV
+     - 30.3 mV
+     - 35.3 mV
      - slicer deck in the model bench; the minimum is a mismatch sample at ff_hot
    * - least detector current step that trips dout after hold
      - 0.062 uA
@@ -240,27 +244,37 @@ and "model" the Python model with its parameters from block simulations at the s
      - 0.29%
      - 0.53%
      - hold bench, extracted
+   * - held base bias read at atest, low-power
+     - 648 mV
+     - 726 mV
+     - 788 mV
+     - decode bench, tester's procedure through the pins, extracted
    * - baseband transimpedance seen at atest
-     - 234 kOhm
-     - 373 kOhm
-     - 560 kOhm
-     - responsivity bench, 50 nA step 4 us after atest_sel falls, extracted
+     - 219 kOhm
+     - 357 kOhm
+     - 551 kOhm
+     - decode bench as above, 50 nA step 4 us after atest_sel falls; 331 to 421 kOhm over five mismatch samples
    * - test-mode prediction error at -30 dBm, low-power
-     - 0.24 dB
-     - 0.58 dB
-     - 0.89 dB
-     - responsivity bench, extracted; 0.37 to 0.95 dB over three mismatch samples at tt
+     - 0.04 dB
+     - 0.44 dB
+     - 0.69 dB
+     - decode bench as above; 0.20 to 1.03 dB over five mismatch samples at tt on the analog level
    * - iref delivered by a PMOS mirror from vdd, at -20 and 85 C
      - -1.73%
      - -1.38, -0.47%
      - -0.16%
      - iref_source bench, schematic
    * - control logic
-     - 17 cells
+     - 18 cells
      -
      -
-     - flow bench: routed with no violation, setup and hold margins 1.90 ns at the slow and fast corners with a 5%
-       derate
+     - flow bench: routed with no violation, setup and hold margins 1.88 and 1.90 ns at the slow and fast corners
+       with a 5% derate
+   * - delay of trk behind det1 or det4 when hold falls after a mode change
+     - 203 ps
+     - 310 ps
+     - 535 ps
+     - hold_fall bench, the logic's transistors; trk never pulses
 
 The results of every row at every corner, and the crossings of the ranges, are in the README and
 `doc/crossings.rst`.
@@ -318,6 +332,6 @@ Pattern through the test path
 .. image:: decode_tt.png
 
 The pattern 1011 injected through itest at the detector current change of a -30 dBm burst in low-power mode, at tt
-with det_core extracted (`make decode`, a single decode run of about six minutes). The baseband dips for about
+with det_core extracted (`make decode`, a single decode run of about ten minutes). The baseband dips for about
 0.5 us after the hold edge and is back within 20 mV of its tracking level when the pattern starts 1 us after it.
 After each '1' the clipped baseband overshoots below its baseline, which the slicer's hysteresis rides out.
