@@ -29,9 +29,9 @@ PROCEDURE_TIMES = ("t_select", "t_release", "t_step", "t_last", "pedestal", "tes
 # trtol of the trapezoidal rule at reltol 1e-3 at each point. Where the model is compared, the change must move by
 # less than 0.2 dB when the step is halved (make convergence), and the boosted -50 dBm change, which passes four
 # tanks, converges slowest. The boosted -30 dBm change sits at the collector's ceiling, so trtol 3 (16 points a
-# cycle) moves it by 0.13 dB when halved, as trtol 0.3 does at 40 points. The boosted -15 dBm change is compared with no model and runs at the default trtol,
-# about 12 points a cycle, where it reads about 0.7 dB low. The decode cannot see that, because the injection
-# passes no more than about 17 uA into R_sh at tt, at -30 dBm as at -15 dBm.
+# cycle) moves it by 0.13 dB when halved, as trtol 0.3 does at 40 points. The boosted -15 dBm change is compared
+# with no model and runs at the default trtol, about 12 points a cycle, where it reads about 0.7 dB low. The decode
+# cannot see that, because the injection passes no more than about 17 uA into R_sh at tt, at -30 dBm as at -15 dBm.
 TR_TOL = {(1, -30.0): 0.3, (2, -30.0): 3.0, (2, -50.0): 0.1, (2, -15.0): 7.0}
 
 # A boosted -50 dBm sample is compared with no model, only decoded, so it runs at trtol 0.3, about half the CPU of

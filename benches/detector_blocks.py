@@ -22,37 +22,33 @@ PROCESS_SECTION = re.compile(r"(?i)^(\.lib\s+(\S+)\s+)(\w+?)(_mismatch)?\s*$")
 # A corner's header carries the process sections without mismatch, and a sample's header the same sections with
 # mismatch and its seed. The model's block simulations always run on the nominal sections, because the model
 # never knows a die's mismatch.
-def mismatch_header(text, seed):
+def process_header(text, seed=None):
+    """The header with every process section switched to its mismatch form and the seed (seed given), or back to
+    its nominal form with no seed (seed None)."""
+    suffix = "" if seed is None else "_mismatch"
     lines = []
     switched = 0
     for line in text.splitlines():
         match = PROCESS_SECTION.match(line)
         if match and os.path.basename(match[2]) in MISMATCH_LIBRARIES:
-            line = f"{match[1]}{match[3]}_mismatch"
+            line = f"{match[1]}{match[3]}{suffix}"
             switched += 1
         elif re.match(r"(?i)^\.option\s+seed\s*=", line):
             continue
         lines.append(line)
     if switched != len(MISMATCH_LIBRARIES):
         raise MeasureError(f"the header has {switched} of the {len(MISMATCH_LIBRARIES)} process sections")
-    lines.append(f".option seed={seed}")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
+
+
+def mismatch_header(text, seed):
+    return process_header(text, seed)
 
 
 def nominal_header(text):
-    lines = []
-    switched = 0
-    for line in text.splitlines():
-        match = PROCESS_SECTION.match(line)
-        if match and os.path.basename(match[2]) in MISMATCH_LIBRARIES:
-            line = f"{match[1]}{match[3]}"
-            switched += 1
-        elif re.match(r"(?i)^\.option\s+seed\s*=", line):
-            continue
-        lines.append(line)
-    if switched != len(MISMATCH_LIBRARIES):
-        raise MeasureError(f"the header has {switched} of the {len(MISMATCH_LIBRARIES)} process sections")
-    return "\n".join(lines) + "\n"
+    return process_header(text)
 
 
 # PARAMETERS FROM THE BLOCK SIMULATIONS
