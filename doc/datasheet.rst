@@ -126,7 +126,7 @@ Electrical characteristics
 
 Minimum and maximum are taken over the three corners of the specification, tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, wcs passives and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs passives and HBTs), and typical is tt. Every figure
-comes from run J of the README, the CI run of commit 4a58f8e, unless its source says otherwise. "Extracted" means
+comes from run I of the README, the CI run of commit 6217457, unless its source says otherwise. "Extracted" means
 det_core extracted from its layout with every other block as its schematic, "schematic" a bench without det_core,
 and "model" the Python model with its parameters from block simulations at the same corner. Sensitivity is the
 input power at which the model's detector current change reaches 5.63 noise sigmas, which is 12 dB SNR in 1 MHz

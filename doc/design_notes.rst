@@ -226,8 +226,9 @@ Benches
 - **Time-outs eased instead of runs cut.** When the extracted core made decode's boosted -15 dBm runs and wake
   slower, their time-outs were raised from 20 to 30 and from 45 to 90 minutes (commit da64c33), which eased the
   time a run may take. They are back at 20 and 45. decode's runs then fitted (13.5 minutes at most in run F, commit
-  425819d); wake took 46.6 minutes at trtol 1 (CI run of commit 1ac5a04) and runs its burst at trtol 3 now, about
-  11 points a cycle, 31.7 minutes in run F.
+  425819d); wake took 46.6 minutes at trtol 1 (CI run of commit 1ac5a04), then ran its burst at trtol 3, about
+  11 points a cycle, 31.7 minutes in run F, until that passed its 45 minutes on a loaded machine. It runs the burst at
+  the default trtol now, about 8 points a cycle: 13.0 minutes of CPU in run I of the README.
 - **Wake plot on the old vector names.** When wurx_top was split into wurx_analog and the logic, the wake deck's
   vectors became v(xdut.xanalog.vdet1) and so on, but doc/plot_wake.py still read v(xdut.vdet1), so `make wake`
   would have stopped at its plot. The script reads the new names, and tests/test_plot_wake.py takes them from the
@@ -283,6 +284,56 @@ Benches
   and the halving check moved it by 0.235, 0.198 and 0.160 dB (`make convergence` points at tt). The corner runs
   use trtol 0.1, and the series extrapolates to about 1.56 uA, so that figure is still about 0.3 dB low. The
   samples, which only decode, run at trtol 0.3, whose lower change makes the decode harder.
+- **Carrier settings against half their step.** `make convergence` on commit 3d52acb at tt reran decode's RF deck
+  at each setting and at an eighth of its trtol, which halves the step of the trapezoidal rule. Every change that
+  the model is compared with moved by less than 0.2 dB. The boosted -15 dBm burst, which only decodes, reads
+  0.74 dB low at its setting.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Mode, input
+       - trtol
+       - Compared with the model
+       - Points a cycle
+       - Change (uA)
+       - At half step (uA)
+       - Moved
+     * - low-power, -30 dBm
+       - 0.3
+       - yes
+       - 28.7
+       - 15.17
+       - 14.94
+       - -0.131 dB
+     * - boosted, -30 dBm
+       - 3
+       - yes
+       - 16.3
+       - 58.82
+       - 59.71
+       - +0.132 dB
+     * - boosted, -50 dBm
+       - 0.1
+       - yes
+       - 36.0
+       - 1.505
+       - 1.533
+       - +0.160 dB
+     * - boosted, -15 dBm
+       - 7
+       - no
+       - 11.9
+       - 65.95
+       - 71.79
+       - +0.737 dB
+     * - boosted, -50 dBm, samples
+       - 0.3
+       - no
+       - 25.6
+       - 1.476
+       - 1.517
+       - +0.235 dB
 
 Bad inputs
 ----------
@@ -312,9 +363,6 @@ None of them showed a failure after the dout load was mended.
 Open findings
 -------------
 
-- **CI time.** The whole CI run took 325 CPU-minutes against 200 (run H of the README; 304 in run G), 262 before
-  the model, logic and flow benches (run F). Every run ends within its time: decode's longest took 13.6 minutes
-  against 20, a model run 11.4 and wake 32.6 against 45. The total stands in the pending list.
 - **Test injection saturates.** The injection mirror passes no more than about 17 uA into R_sh at tt: vdet4 falls
   by the same 0.256 V during a '1' injected at the -30 dBm change (59.8 uA) and at the -15 dBm change (66 uA), so
   decode_boost at both powers tests the mirror's compliance, not the burst's change (decode bench at tt). Every
@@ -329,6 +377,11 @@ Open findings
 Closed findings
 ---------------
 
+- **CI time.** The whole CI run took 325 CPU-minutes against 200 in run H, because the same 30 ns burst ran in
+  decode, the model bench and the responsivity bench at each corner, and decode's samples ran on the whole circuit.
+  decode is now the bench of one input power, its samples run on the analog level, and the model bench runs no
+  carrier. The whole CI run took 116 CPU-minutes in run I of the README. The benches that did not change ran 1.4 to
+  1.8 times faster there than in run H, so the same run would take about 190 CPU-minutes at run H's speed.
 - **iref headroom.** The vbn reference holds the iref pin 159 to 222 mV below vdd. An sg13_lv PMOS mirror from vdd
   (w=200u l=4u, V_DSsat 95 to 130 mV) delivers between 1.7% low (ss_cold, -20 C) and 0.16% low (ff_hot, 85 C),
   because its output sits below the diode's V_SG (`signoff sim` of the iref_source bench at both temperature ends

@@ -132,10 +132,10 @@ Run H is the final CI run of this round (README), and the crossings are in `doc/
      - serious
      - decode's corner runs measure the burst on the analog level without the logic and inject the pattern into
        the whole circuit. Benches whose figures no model is compared with run the trapezoidal rule, and halving the
-       step moves the carrier figure by about 0.2 dB or less in each mode (`make convergence`). wake's burst runs
-       at trtol 3, about 11 points a cycle. The extracted core made every step dearer, so the budget is still
-       missed and stands in the pending list (ci-cpu).
-     - CPU table of the README (run H)
+       step moves each figure that the model is compared with by less than 0.2 dB (`make convergence`). wake's
+       burst, which only decodes, runs at the default trtol, about 8 points a cycle. With the bench merge of G11
+       the whole CI run took 116 CPU-minutes.
+     - CPU table of the README (run I)
    * - D2
      - The beta helper of bias_gen had 34 deg of phase margin at ff, -20 C, 1.32 V.
      - serious
@@ -268,7 +268,7 @@ the repeated pattern) are open and listed under open findings in `doc/design_not
      - The model's SNR is the average signal power over the noise power in 1 MHz. The SNR point moved by 1.5 dB in
        input power and now sets the boosted sensitivity at tt and ss_cold. The sensitivity at a bit-error rate with
        the slicer's threshold is not built yet.
-     - sens_boost, sens_lp (model bench, RUN_I), tests/test_model_stage.py
+     - sens_boost, sens_lp (model bench, run I), tests/test_model_stage.py
    * - G9
      - The tester's procedure reads the held bias and then the baseband step in one hold, but wurx_ctrl latched
        atest_sel in hold, so the responsivity bench drove the internal asel net instead of the pin.
@@ -277,7 +277,7 @@ the repeated pattern) are open and listed under open findings in `doc/design_not
        decode bench runs the procedure through the pins on the whole circuit at -30 dBm in low-power mode, in a
        second hold after the pattern, because 8 us after a -30 dBm pattern the baseband is still recovering
        through its coupling and reads a step about six times too small. The responsivity bench is gone.
-     - responsivity_lp (decode bench, RUN_I), logic_bench
+     - responsivity_lp (decode bench, run I), logic_bench
    * - G10
      - With low-power mode held, the pins moved to 11 and hold falling, trk was high for 0.56 ns before the latched
        mode dropped wake.
@@ -285,14 +285,14 @@ the repeated pattern) are open and listed under open findings in `doc/design_not
      - trk is two nand3b cells and an a21oi instantiated in the RTL, each term the latched det1 or det4 with the
        pins of its own mode, so trk rises only after the newly latched det1 or det4 and never for 00 or 11. A
        transistor deck of the logic netlist with the bench's pin drivers gives no pulse at any corner (565, 923
-       and 401 ps with the former trk), and trk rises RUN_I_LAG ps after det1 or det4.
-     - hold_fall_trk_pulse and hold_fall_trk_order (own rows, hold_fall bench, RUN_I)
+       and 401 ps with the former trk), and trk rises 310, 535 and 203 ps after det1 or det4 at tt, ss_cold and ff_hot.
+     - hold_fall_trk_pulse and hold_fall_trk_order (own rows, hold_fall bench, run I)
    * - G11
      - CI would take about 165 minutes on 2 cores. The same 30 ns burst ran in decode, the model bench and the
        responsivity bench at each corner, and the fault aimed at the model reran 33 CPU-minutes of bursts.
      - serious
      - decode is the bench of one input power. Its burst on the analog level is the figure that the model is
        compared with and that the tester's prediction is held to, and its samples run on the analog level in one
-       netlist. The model bench keeps no carrier (about 3 CPU-minutes a corner), so its fault reruns minutes.
-       RUN_I_CPU
-     - CPU table of the README (RUN_I)
+       netlist. The model bench keeps no carrier (1.5 to 1.8 CPU-minutes a corner), so its fault reruns minutes.
+       The whole CI run took 116 CPU-minutes and 20.6 minutes on 8 cores, about 190 at run H's machine speed.
+     - CPU table of the README (run I)

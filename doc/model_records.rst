@@ -1,9 +1,10 @@
 Model records
 =============
 
-These records are too long for CI. They come from `make model-sweep` and `make model-halving`, run by hand on the code
-of commit 41d389e with the model bench's runs of that code at the three corners (`signoff sim` of the model bench, `-j
-3 --samples 0`). Both are runs of the extracted core in the RF path with the bias generator, at 32 carrier points a
+These records are too long for CI. They come from `make model-sweep` and from the former `make model-halving` (removed
+when the model bench lost its carrier bursts; `make convergence` now halves decode's step), run by hand on the code of
+commit 41d389e with the model bench's runs of that code at the three corners (`signoff sim` of the model bench, `-j 3
+--samples 0`). Both are runs of the extracted core in the RF path with the bias generator, at 32 carrier points a
 cycle unless a line says otherwise.
 
 Detector current change against input power
@@ -198,5 +199,5 @@ Halving the carrier step
 The model bench's bursts run at a step of at most 1/32 of a carrier cycle. At tt the same bursts at 1/64 moved the
 transistors' detector current change by 0.084 dB in low-power mode at -30 dBm (15.098 to 14.954 uA), 0.122 dB in
 boosted mode at -30 dBm (59.160 to 59.995 uA) and 0.141 dB in boosted mode at -50 dBm (1.5225 to 1.5475 uA), against
-0.2 dB (`benches/model.py --halved` at tt, the command of `make model-halving`, 24 minutes of CPU for the whole
+0.2 dB (`benches/model.py --halved` at tt, the command of the former `make model-halving`, 24 minutes of CPU for the whole
 bench with both steps).
