@@ -374,6 +374,32 @@ Open findings
   ceiling above vdd/R_sh (G7), det_core's RF return drawn far from its port (G8) and a repeated unbalanced pattern
   that walks the baseline (G12). They are not mended yet.
 
+- **Receive chain against noise and supply, not landed.** A redesign of the detector chain, the baseband and the
+  slicer against their noise and the supply was run through `.ci/run` on a clean clone of its commit 2584996, which
+  ended in SIGNOFF FAIL for bugwake (41 of 53 rows), so none of it is in this design. It met these failures:
+
+  - *Bias-line noise.* bias_gen's vbp branch carried more than half of the chain's noise power through the
+    follower's source units. A triode-PMOS low-pass of vbp in hold, a follower at 32 uA and a current-free dummy
+    reference for the baseband cut the chain noise from 23.3 to 26.4 nA to 9.6 to 10.2 nA over the corners.
+  - *vbp branch current.* At 2 uA the loop locked in 19.6 us at ss_cold, and at 8 uA stage 4's idle detector stopped
+    stage_startup on its timestep at ss_cold and -20 C. 4 uA locked in 16.0 us.
+  - *rhigh's terminal capacitance.* A 60 MOhm interstage bias resistor hung about 0.9 pF on each stage 2 gate and
+    lost 18% of the signal. 10 MOhm with 8 pF of store keeps the same time constant.
+  - *Larger slicer sinks.* Threshold sinks at four times their area carried 1.5 uA, and every decode run then
+    stopped on its timestep in stage 4's idle detector. The sinks stayed 1 uA units.
+  - *Narrow filter gates.* 0.15 um gates end their poly 0.105 um past the active area, so a strap that started
+    0.18 um above it left them floating in LVS. The strap starts where the poly ends.
+  - *Self-heating in long no-carrier runs.* npn13G2's thermal node met NaNs at dout's edges in the ripple and noise
+    transients, so those benches ran with self-heating off.
+  - *False '1' counted as a level.* The slicer holds each noise crossing until its lower trip, so the idle count was
+    2.5 times the chance of sitting above the trip. Rice's up-crossing rate matched it.
+  - *Late release after a large '1'.* Open. With resistive-feedback stages, stage 1 decays for 0.32 us after a
+    boosted -50 dBm '1' and the slicer's second stage slews decide for 0.12 us more, so dout falls about 20 ns after
+    the centre of the next '0' at tt. Widening the band to 1.5 MHz to speed it raised the false '1' rate to 2.0e-6 a
+    bit at tt.
+  - *Supply ripple.* Open. 10 mV pp on vdd still leaves 2.2 to 3.7 noise sigmas at the slicer, through the source
+    units' output conductance and the detector's output coupling capacitor, which the dummy does not copy.
+
 Closed findings
 ---------------
 
