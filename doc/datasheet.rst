@@ -55,7 +55,9 @@ Pins
        within 1.8% (iref_source bench)
    * - itest
      - in
-     - test injection current into the macro, a pedestal of at most 1 uA plus the pattern
+     - test injection current into the macro: the 0.5 uA pedestal plus the pattern, from a current source with at
+       most 1 pF at the pin, as the decode bench drives it. With more capacitance at the pin or a smaller pedestal,
+       the mirror releases slowly after a '1', and at ss_cold the next '0' reads as '1'
    * - atest
      - out
      - buffered analog test output, for a 10 pF tester load
@@ -224,11 +226,12 @@ to detector current, from the coupling high-pass to 1 MHz.
      - 30.3 mV
      - 35.3 mV
      - slicer deck in the model bench; the minimum is a mismatch sample at ff_hot
-   * - least detector current step that trips dout after hold
+   * - least detector current step that trips the slicer through bb_amp, without the hold-edge step
      - 0.062 uA
      - 0.088 uA
      - 0.122 uA
-     - slicer deck in the model bench, schematic
+     - slicer deck in the model bench, schematic: an ideal detector sink. In the macro, 1 us after hold, the step
+       left by the hold edge (next row) adds to it
    * - step left at the slicer input 1 us after hold
      - -23.4 mV
      - -20.4 mV

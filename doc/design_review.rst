@@ -72,7 +72,7 @@ keeps each failing case, what was done about it and the run that covers it.
      - With test_en high while tracking, the pedestal flows in R_sh and the loop lowers I_c by the pedestal, so a
        test-mode prediction would describe a detector that normal mode never runs.
      - moderate
-     - Pedestal at most 1 uA, added back by the model. The RF side of the responsivity row is taken with test_en low.
+     - A 0.5 uA pedestal, added back by the model. The RF side of the responsivity row is taken with test_en low.
      - responsivity_lp
    * - R10
      - A mode pin change during hold left stage 4 with an empty hold capacitor, and raising test_en in hold stepped
@@ -296,3 +296,22 @@ the repeated pattern) are open and listed under open findings in `doc/design_not
        netlist. The model bench keeps no carrier (1.5 to 1.8 CPU-minutes a corner), so its fault reruns minutes.
        The whole CI run took 116 CPU-minutes and 20.6 minutes on 8 cores, about 190 at run H's machine speed.
      - CPU table of the README (run I)
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The itest row allowed over 1 pF at the pin and pedestals below 0.5 uA, failing decode at ss_cold; the least
+       tripping step omitted the hold-edge step.
+     - minor
+     - Both rows narrowed to their benches.
+     - decode bench, slicer deck
