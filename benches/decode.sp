@@ -36,8 +36,8 @@ xpins mode1 mode0 test_en atest_sel hold control_pins rx_mode={rx_mode} test=1 a
 rsource rfin 0 50
 
 * TEST INJECTION
-* The 0.5 uA pedestal flows from power-up into 1 pF at the pin, the itest source of the datasheet's Pins table. The
-* pattern rides on it at the measured current change, and the procedure's step at t_step.
+* The pedestal flows from power-up through citest at the pin, the itest source that the datasheet's Pins table names.
+* The pattern rides on it at the measured current change, and the procedure's step at t_step.
 iitest vdd itest pwl(0 {pedestal} {t_pattern} {pedestal} {t_pattern+1n} {pedestal+step}
 + {t_pattern+bit} {pedestal+step} {t_pattern+bit+1n} {pedestal}
 + {t_pattern+2*bit} {pedestal} {t_pattern+2*bit+1n} {pedestal+step}

@@ -367,6 +367,12 @@ Open findings
   by the same 0.256 V during a '1' injected at the -30 dBm change (59.8 uA) and at the -15 dBm change (66 uA), so
   decode_boost at both powers tests the mirror's compliance, not the burst's change (decode bench at tt). Every
   decode row still decodes with no error.
+- **Test injection releases slowly.** After each '1' the injection mirror's diode stack, in weak inversion at the
+  pedestal, discharges the itest pin's capacitance along a slow tail, and the copy holds vdet above the slicer's
+  lower trip into the next '0'. Whole-circuit runs with the extracted core read that '0' as '1' at ss_cold with
+  2 pF at the pin or a 0.1 uA pedestal, and decoded every corner with the decode bench's 1 pF and 0.5 uA. The
+  datasheet's Pins table now names that source. A standing current in the mirror's input would shorten the tail
+  and is not built.
 - **Complete design, open cases.** The review of the complete design found the slicer's trip 2.8 to 3.6 noise
   sigmas above the baseline (G2), bias-line 1/f noise above the detector's floor (G13), supply ripple reaching the
   slicer through vdet against vrep (G1), a baseband without resistive feedback (G3), the test buffer loading one

@@ -314,4 +314,4 @@ Review of the datasheet
        tripping step omitted the hold-edge step.
      - minor
      - Both rows narrowed to their benches.
-     - decode bench, slicer deck
+     - decode, slicer deck (run K)
