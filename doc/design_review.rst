@@ -314,4 +314,4 @@ Review of the datasheet
        tripping step omitted the hold-edge step.
      - minor
      - Both rows narrowed to their benches.
-     - decode, slicer deck (run K)
+     - decode, slicer deck (run L)
